@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
+PYTHON   ?= python3
+VRECT    ?= 1.6
+CORNER   ?= tt
+
+LOGIC := build/adc_ctrl/adc_ctrl.spice
+COSIM := build/adc_ctrl/adc_ctrl.vvp
+VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+.PHONY: all logic convert test signoff clean
+
+all: logic
+
+logic: $(LOGIC) $(COSIM)
+
+build/adc_ctrl/adc_ctrl.v: rtl/adc_ctrl.sv scripts/synth.ys
+	mkdir -p build/adc_ctrl
+	cp $(LIBERTY) build/adc_ctrl/typ.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/adc_ctrl/synth.log
+
+$(LOGIC): build/adc_ctrl/adc_ctrl.v scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) $@
+
+$(COSIM): bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v
+	iverilog -g2012 -gno-specify -o $@ $^ $(VERILOG_MODELS)
+
+convert: logic
+	signoff sim signoff/ramp_adc.toml convert --corner $(CORNER) --at vrect=$(VRECT)
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run signoff/ramp_adc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Production trim of ramp_adc on transistors, then its errors at the corner.
+
+Run by signoff as a command bench. Two count-mode conversions at 0.2 V and
+1.85 V, trim 16, the corner's process, 1.2 V and 27 C, give the trim and offset
+codes by the production rule. Conversions at 1.1 V and 2.1 V with that trim,
+at the corner's supply and temperature, give the errors after trim from the
+comparator edge times.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.calibration import CalibrationError, Reading, errors_after_trim, production_trim  # noqa: E402
+
+PRODUCTION_VDD = 1.2
+PRODUCTION_TEMP = 27
+PRODUCTION_LEVELS = (0.2, 1.85)
+CHECK_LEVELS = (1.1, 2.1)
+
+DECK = """\
+* {title}
+.include {header}
+.include {netlist}
+.param level={low} level2={high} t_level2={t_level2} trim={trim} count_mode={count_mode}
+.param t_wake=0.2u t_clock=39.2u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
+.param t_start=40.03u t_start2={t_start2} start_len=250n
+.csparam supply={vdd}
+.include {top}
+.include {root}/bench/fixture.spice
+.option method=gear klu
+
+.control
+set num_threads=1
+let vhalf = supply/2
+tran 50n {t_end} 0 200n
+let conversion = 1
+while conversion <= 2
+  meas tran m_done when v(done)=$&vhalf rise=$&conversion
+  meas tran m_release when v(xadc.ramp_reset)=$&vhalf fall=$&conversion
+  meas tran m_edge when v(xadc.cmp)=$&vhalf rise=1 from=$&m_release
+  let read_at = m_done - 10n
+  let code = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4 code5 code6
+    meas tran m_bit find v($bit) at=$&read_at
+    if m_bit > vhalf
+      let code = code + weight
+    end
+    let weight = weight * 2
+  end
+  let fraction = (m_edge - m_release)/250n - 2
+  echo "result $&conversion $&code $&fraction"
+  let conversion = conversion + 1
+end
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def production_header(header):
+    text = Path(header).read_text()
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {PRODUCTION_TEMP}", text)
+    text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={PRODUCTION_VDD}", text)
+    if temps != 1 or supplies != 1:
+        raise BenchError("the corner header has no single .temp and .param vdd line")
+    return text
+
+
+def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
+    top = workdir / "ramp_adc_cosim.spice"
+    top.write_text((ROOT / "bench/ramp_adc_cosim.spice").read_text().replace("$ROOT", str(ROOT)))
+    deck = DECK.format(
+        title=name, header=header, netlist=netlist, root=ROOT, top=top, low=low, high=high,
+        trim=trim, count_mode=count_mode, vdd=vdd,
+        t_level2="63u", t_start2="65.03u", t_clock_end="105.2u", t_end="105u",
+    )
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    results = {}
+    for match in re.finditer(r"^result (\d+) (\S+) (\S+)\s*$", text, flags=re.M):
+        results[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if done.returncode != 0 or set(results) != {1, 2}:
+        raise BenchError(f"{name}: ngspice exit {done.returncode}, results {sorted(results)}; see {log}")
+    for code, fraction in results.values():
+        if fraction != fraction or not -10 < fraction < 140:
+            raise BenchError(f"{name}: fractional code {fraction} is not a conversion; see {log}")
+    return results[1], results[2]
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: missing or bad signoff setting: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        production = workdir / "production_header.spice"
+        production.write_text(production_header(header))
+
+        # production trim at 1.2 V and 27 C
+        low, high = simulate(workdir, "production", production, netlist, *PRODUCTION_LEVELS,
+                             trim=16, count_mode=1, vdd=PRODUCTION_VDD)
+        result = production_trim(Reading(PRODUCTION_LEVELS[0], int(low[0])),
+                                 Reading(PRODUCTION_LEVELS[1], int(high[0])))
+
+        # errors after trim at the corner
+        first, second = simulate(workdir, "trimmed", header, netlist, *CHECK_LEVELS,
+                                 trim=result.trim, count_mode=0, vdd=corner_vdd)
+        fs_error, offset = errors_after_trim((CHECK_LEVELS[0], first[1]),
+                                             (CHECK_LEVELS[1], second[1]),
+                                             result.offset_code_lsb)
+    except (BenchError, CalibrationError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"count_low = {int(low[0])}")
+    print(f"count_high = {int(high[0])}")
+    print(f"trim_code = {result.trim}")
+    print(f"offset_code_lsb = {result.offset_code_lsb}")
+    print(f"code_low = {first[1]:.4f}")
+    print(f"code_high = {second[1]:.4f}")
+    print(f"fs_error_pct = {fs_error:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

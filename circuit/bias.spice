@@ -1,0 +1,31 @@
+.subckt bias vbp pd vcp vbc vdd vss
+
+* power-down complement
+xpdinvp pdn pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xpdinvn pdn pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* nmos bias line, 5 nA
+xsource vbn vbp vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=50 ; 50 ramp-mirror units
+xdiode vbn vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; weak w/l keeps vds above 3 ut at ff_hot
+xvbnpark vbn pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* comparator gate line, 45 nA
+xbcsw vbc pdn bcs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; keeps vdd off the long sinks
+xbcsinkpark bcs pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xbcsink bcs vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u m=9
+xbcdiode vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the comparator's unit device
+xbcpark vbc pdn vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* cascode gate line, 10 nA
+* the replica runs the cascode device at twice the legs' density under a mirror device at 25
+* times theirs, so each mirror keeps 0.23 V to 0.36 V across it and the line moves with the
+* legs when the mirror current surges at start-up.
+xcpsink vcp vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u m=2
+xcpreplica vcp vcp cpy vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=50
+xcpdrop cpy cpy cptop vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+xcpsw cptop pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xcptoppark cptop pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xcppark vcp pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; cascodes rest on, mirrors off
+xvcpwire vcp vss cparasitic c=20f
+
+.ends bias

@@ -1,0 +1,13 @@
+.subckt integrator ramp reset vss
+
+* ramp capacitor
+* the 25.79 um side makes the ramp node 1.07 pF at tt together with the mirror outputs, the
+* reset switch, the wire and 20 fF of comparator input. retune it here alone.
+xcap ramp vss cap_cmim w=25.79u l=25.79u
+xwire ramp vss cparasitic c=20f
+
+* reset switch
+* thick oxide, because a thin-oxide switch leaks 70 pA or more at 0.3 V and 70 C.
+xreset ramp reset vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 5 pA at ff_hot, 45 uV under 10 nA
+
+.ends integrator

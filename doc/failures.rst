@@ -1,0 +1,129 @@
+Design failures
+===============
+
+Each entry records a failure met while building ramp_adc, its cause and its fix.
+Figures are from schematic runs at the corner named.
+
+Control logic
+-------------
+
+Start missed on transistors
+   The synthesised netlist never left idle in ngspice, although the same netlist
+   passed in Icarus. Cause: one sg13g2_inv_1 drove the clock of all 23
+   flip-flops, and the slow edge let the start synchroniser's second and third
+   stages capture in the same edge (a hold race). Fix: the clock gate NAND2 and
+   an sg13g2_inv_8 clock driver are placed by hand in the RTL until the flow
+   builds a clock tree.
+
+Half-LSB bit late at done
+   In count mode the half-clock bit was written on the same edge that raised
+   done, so a host latching the code on done could read the old bit. Fix: done
+   rises one clock after the counter stops.
+
+Timestep failure in the logic
+   ngspice stopped with "timestep too small" within a few clocks of every
+   whole-converter run, always 1 to 3 ns into a clock edge, and the logic
+   alone did the same. The failure time moved with any small change of the
+   circuit (a 5 fF load on an output was enough) but no setting removed it:
+   gear or trapezoidal integration, reltol from 1e-2 to 1e-4, gmin, rshunt
+   from 1e10 to 1e12, itl4, pivrel and pivtol, KLU, smooth clock edges,
+   decoupled or ideal supplies, and the kit cards with gate current, GIDL or
+   series resistance switched off in a copy. KLU or pivrel=1e-2 carried the
+   logic alone for 4 us and the whole converter still failed. A clock tree of
+   sg13g2_dfrbpq_1 failed sooner than one of sg13g2_dfrbp_1, whose internal
+   nodes do not float above vdd, so synthesis keeps to dfrbp_1. Cause not
+   found; the Newton iteration fails even at steps of 1e-19 s, which points at
+   a discontinuity in the compiled PSP model rather than at the time step.
+   Workaround: the whole-converter benches run the synthesised gate netlist of
+   adc_ctrl in Icarus through d_cosim (bench/ramp_adc_cosim.spice), with kit
+   buffers on its outputs. The power-down bench, where the logic is static,
+   still runs it as transistors. The logic's switching current therefore has
+   no transistor figure yet, which keeps the supply current row open.
+
+Comparator output at mid-rail in idle
+   With the ramp in reset and the hold cleared, both comparator inputs sit at
+   vss. The balanced preamplifier left cmp near mid-rail at the synchroniser's
+   D input, which also stalled the transient. Fix: the comparator gets a blank
+   input, driven by ramp_reset, that holds its second stage at vdd.
+
+Comparator
+----------
+
+Slow first cut
+   The first cut took 360 ns to switch. Cause: the second-stage NMOS was not
+   sized against the mirror load and tripped 50 mV above the mirror level,
+   while the preamplifier gain is only about 30. Fix: the second-stage NMOS
+   (2 um by 2 um) is sized to trip at the mirror level.
+
+Charge kicked into ramp and hold
+   A 10 um by 2 um input pair with its bulk at the source moved the hold by
+   about 4 mV and delayed the ramp by about 500 ns. Fix: a 4 um by 1 um pair
+   with its bulk at vdd.
+
+Delay from the power-down switch
+   A fully-on PMOS switch in the second stage added 20 ns. Fix: a small NMOS
+   switch on the second-stage NMOS drain.
+
+Power-down leakage
+   The comparator leaked 10 nA at ff_hot. Cause: the long thin-oxide NMOS
+   leaks with its gate at vss. Fix: the series switch above, pull-downs at
+   0.13 um and PMOS switches at 0.3 um or longer.
+
+Noise bench read high
+   The noise bench read 283 uV instead of 98 uV. Cause: the square root of
+   onoise_total was taken, although ngspice already gives it in volts rms.
+   Fix found with an RC kT/C check.
+
+Ramp source and integrator
+--------------------------
+
+Gate tunnelling into the ramp
+   Thin-oxide cascodes put about 0.4 nA of gate current on the ramp at ff_hot.
+   Fix: every cascode is sg13_hv_pmos.
+
+Leaky reset switch
+   A thin-oxide discharge switch leaked 70 to 157 pA at 0.3 V and 70 C.
+   Fix: an sg13_hv_nmos switch, about 5 pA.
+
+Follower without gain
+   A source follower biased from vbp, by a resistor or by a mirror, had a gain
+   of 0.5 to 0.87 and slowed the loop. Fix: a flipped follower whose current is
+   set by a 3.2 MOhm rhigh resistor.
+
+Cascode bias collapse at start-up
+   A single dense diode for vcp went into strong inversion in the start-up
+   surge, pulled vcp to 0 V, and took charge from the pin when it recovered.
+   Fix: a stacked replica. The ss_cold error 20 us after power-down fell from
+   3.0% to 1.4%.
+
+Power-down leakage of the bias
+   The bias drew 43 nA at ff_hot. Cause: long-channel NMOS sinks leak about
+   1 nA each at 70 C with their gates at vss. Fix: a series switch on the vbc
+   sink and narrow devices in the power-down logic, now 10.7 nA.
+
+Operating point in power-down
+   The power-down operating point did not converge at tt. Cause: bias nodes
+   floated between off switches. Fix: park transistors on those nodes.
+
+Charge sharing at power-up
+   A switch in the reference path precharged the pin when pd fell. Fix: the
+   switch is removed. Parking vbp at vdd already opens the path.
+
+Sampler and divider
+-------------------
+
+Slow delay chain
+   With 2 um long inverters the doubler's delay chain took 20 to 100 ns, so
+   the switch stayed half on after sample fell and the hold followed the tap by
+   0.4 mV. Fix: minimum-length inverters. The switch now opens in 2.4 to
+   4.6 ns.
+
+Boost capacitor too small
+   With 150 fF the switch gate reached only 1.94 V at ss_cold (0.85 V of
+   overdrive). Fix: 386 fF, which gives 2.07 V and 0.97 V of overdrive.
+
+Charge drift of a 1 um switch
+   A 1 um sampling switch moved the held offset by about 0.2 LSB over supply
+   and temperature. Cause: the released channel charge lands on the hold
+   capacitor, because the tap node is only tens of fF. Fix: a 0.5 um switch,
+   whose on-resistance is still under 3% of the tap resistance.

@@ -1,0 +1,76 @@
+import math
+
+import pytest
+
+from model.calibration import (
+    CalibrationError, Reading, errors_after_trim, production_trim,
+)
+
+LSB = 0.0175
+
+
+def count_mode_reading(level_v, gain, offset_lsb):
+    code = gain * level_v / LSB - 2 + offset_lsb
+    return Reading(level_v, math.floor(2 * code) % 128)
+
+
+def synthetic_part(gain, offset_lsb):
+    return (count_mode_reading(0.2, gain, offset_lsb),
+            count_mode_reading(1.85, gain, offset_lsb))
+
+
+def test_synthetic_part_gets_its_trim_and_offset():
+    result = production_trim(*synthetic_part(0.95, 0.3))
+    assert result.trim == 11
+    assert result.gain == pytest.approx(0.95, abs=0.006)
+    expected_offset = 0.3 * 100 / 95 - 2
+    assert abs(result.offset_code_lsb - expected_offset) <= 0.25 + 0.02
+
+
+def test_nominal_part_keeps_trim_16():
+    result = production_trim(*synthetic_part(1.0, 0.0))
+    assert result.trim == 16
+    assert result.offset_code_lsb == pytest.approx(-2.0, abs=0.25)
+
+
+def test_fast_and_slow_parts_move_the_trim_opposite_ways():
+    assert production_trim(*synthetic_part(0.88, 0.0)).trim == 4
+    assert production_trim(*synthetic_part(1.12, 0.0)).trim == 28
+
+
+def test_review_part_with_wrapped_count_gets_trim_18():
+    result = production_trim(Reading(0.2, 24), Reading(1.85, 89))
+    assert result.trim == 18
+
+
+def test_trim_is_limited_to_the_code_range():
+    assert production_trim(*synthetic_part(0.80, 0.0)).trim == 0
+    assert production_trim(*synthetic_part(1.20, 0.0)).trim == 31
+
+
+def test_levels_in_the_wrong_order_fail():
+    low, high = synthetic_part(1.0, 0.0)
+    with pytest.raises(CalibrationError, match="order"):
+        production_trim(high, low)
+
+
+@pytest.mark.parametrize("bad", [None, Reading(1.85, 128), Reading(1.85, -1),
+                                 Reading(1.85, "89"), Reading(float("nan"), 89)])
+def test_missing_or_garbled_reading_fails(bad):
+    low, _ = synthetic_part(1.0, 0.0)
+    with pytest.raises(CalibrationError):
+        production_trim(low, bad)
+
+
+def test_errors_after_trim_from_a_known_line():
+    fs_error, offset = errors_after_trim((1.1, 1.1 / LSB * 1.01 - 1.5),
+                                         (2.1, 2.1 / LSB * 1.01 - 1.5), -1.75)
+    assert fs_error == pytest.approx(1.0, abs=1e-9)
+    assert offset == pytest.approx(0.25, abs=1e-9)
+
+
+def test_errors_after_trim_sign_follows_the_slope():
+    fs_error, _ = errors_after_trim((1.1, 1.1 / LSB * 0.98), (2.1, 2.1 / LSB * 0.98), 0)
+    assert fs_error == pytest.approx(-2.0, abs=1e-9)
+    with pytest.raises(CalibrationError):
+        errors_after_trim((2.1, 118.0), (1.1, 60.0), 0)
