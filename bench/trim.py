@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.calibration import CalibrationError, Reading, errors_after_trim, production_trim  # noqa: E402
 
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OUTPUT_BUFFER = "sg13g2_buf_1"
 PRODUCTION_VDD = 1.2
 PRODUCTION_TEMP = 27
 PRODUCTION_LEVELS = (0.2, 1.85)
@@ -28,6 +30,7 @@ DECK = """\
 * {title}
 .include {header}
 .include {netlist}
+.include {buffer}
 .param level={low} level2={high} t_level2={t_level2} trim={trim} count_mode={count_mode}
 .param t_wake=0.2u t_clock=39.2u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
 .param t_start=40.03u t_start2={t_start2} start_len=250n
@@ -68,6 +71,13 @@ class BenchError(Exception):
     pass
 
 
+def kit_cell(name, path=KIT_CELLS):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", Path(path).read_text())
+    if not match:
+        raise BenchError(f"{name} is not in {path}")
+    return match.group(0) + "\n"
+
+
 def production_header(header):
     text = Path(header).read_text()
     text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {PRODUCTION_TEMP}", text)
@@ -78,10 +88,12 @@ def production_header(header):
 
 
 def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
+    buffer = workdir / f"{OUTPUT_BUFFER}.spice"
+    buffer.write_text(kit_cell(OUTPUT_BUFFER))
     top = workdir / "ramp_adc_cosim.spice"
     top.write_text((ROOT / "bench/ramp_adc_cosim.spice").read_text().replace("$ROOT", str(ROOT)))
     deck = DECK.format(
-        title=name, header=header, netlist=netlist, root=ROOT, top=top, low=low, high=high,
+        title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top, low=low, high=high,
         trim=trim, count_mode=count_mode, vdd=vdd,
         t_level2="63u", t_start2="65.03u", t_clock_end="105.2u", t_end="105u",
     )
@@ -126,6 +138,9 @@ def main():
         # errors after trim at the corner
         first, second = simulate(workdir, "trimmed", header, netlist, *CHECK_LEVELS,
                                  trim=result.trim, count_mode=0, vdd=corner_vdd)
+        for code, _ in (first, second):
+            if not 0 < code < 127:
+                raise BenchError(f"code {code:.0f} after trim is off scale")
         fs_error, offset = errors_after_trim((CHECK_LEVELS[0], first[1]),
                                              (CHECK_LEVELS[1], second[1]),
                                              result.offset_code_lsb)

@@ -48,6 +48,11 @@ def expand(name, widths):
     match = re.fullmatch(r"\\?(\S+?)\s*\[(\d+)\]", name)
     if match:
         return [f"{match.group(1)}[{match.group(2)}]"]
+    match = re.fullmatch(r"\\?(\S+?)\s*\[(\d+):(\d+)\]", name)
+    if match:
+        high, low = int(match.group(2)), int(match.group(3))
+        step = -1 if high >= low else 1
+        return [f"{match.group(1)}[{bit}]" for bit in range(high, low + step, step)]
     name = name.lstrip("\\")
     if name in widths:
         high, low = widths[name]

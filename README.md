@@ -15,7 +15,33 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures (no layout is drawn yet) from the sign-off run of 2026-12-20 (`signoff run signoff/ramp_adc.toml`), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below); every analog block is on transistors.
+
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Code error at 1.0, 1.6, 2.2 V, before trim and calibration | ±3 LSB | -0.14, -0.43, -0.71 LSB | tt |
+| Code error before trim | ±16% | -11.1% to +10.6%; 2.2 V clips at 127 at ss_cold (open) | all corners |
+| Conversion time, start to done | 40 us | 35.7 us at 2.2 V; ss_cold 2.2 V not reported (open) | all corners |
+| Supply current while converting | 6 uA | analog and VRECT 1.43 uA, output buffers 0.05 uA, logic switching not simulated (open) | tt |
+| Power-down current, clock running | 200 nA | 623 nA, of which logic leakage 612 nA, clock gate 0.2 nA (open) | ff_hot, 2.2 V |
+| Full-scale error after trim | ±2% | -0.76%, -0.18%, -0.38% (trim 16, 25, 6) | tt, ss_cold, ff_hot |
+| Offset after calibration | ±1 LSB | +0.63, +0.26, +0.20 LSB | tt, ss_cold, ff_hot |
+| Full-scale error before trim (stretch) | ±5% | -0.4%, +9.1%, -9.9% | tt, ss_cold, ff_hot |
+| Offset before calibration, against -2 LSB | (printed) | +0.49, +0.76, +0.19 LSB | tt, ss_cold, ff_hot |
+| First conversion 20 us after power-down | ±1 LSB | -0.10, -0.06, -0.12 LSB | tt, ss_cold, ff_hot, 1.6 V |
+| Reference follower loop phase margin | 45 deg | 83, 82, 85 deg | tt, ss_cold, ff_hot |
+| Trim span, code 0 to 31 | 30% | 31.0% | all corners |
+| Largest and smallest trim step, 20 mismatch samples | 1.5%, 0.5% | 1.31%, 0.72% | tt |
+| Comparator offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.04 mV | tt |
+| Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot |
+| Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V |
+| INL, DNL, model agreement, logic bench and flow | | not built yet (open) | |
+
+Every open item is listed with its reason in signoff/pending.
+
+One tt conversion at 1.6 V takes 62 s of CPU (ngspice with the logic in Icarus, measured with /usr/bin/time on the convert deck). The whole `signoff run` took 5 min 26 s of wall time and 42 CPU minutes on 8 cores, well inside the 30 minutes aimed at for CI.
+
+The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The power-down bench, where the logic holds still, runs the transistor netlist.
 
 ## Use
 
