@@ -57,6 +57,23 @@ The tests (trim rule, logic bench in Icarus on the RTL and on the synthesised ne
 
 The project needs `signoff`, the sign-off tool of this workplace, with ngspice, Yosys and Icarus Verilog. `make signoff` (or `signoff run signoff/ramp_adc.toml`) runs every bench at the three corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vrect | in | 1.0 to 2.2 V | harvester rail, measured, and the divider's supply |
+| vdd, vdd_logic, vss | supply | 1.08 to 1.32 V | analog blocks, control logic, ground |
+| iref | in | 10 nA, sunk by the tag | reference current, drawn from a PMOS mirror |
+| clk | in | 4 MHz, VDD levels | conversion clock |
+| start | in | one clock or more | starts a conversion on its rising edge and clears done at once |
+| count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
+| pd | in | high = power-down | holds the logic in reset, gates the clock and opens every bias path |
+| trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
+| code[6:0] | out | VDD levels | result, valid while done is high |
+| done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
+
+A conversion takes the start synchroniser (2 to 3 clocks), 10 sample clocks, one ramp reset clock and at most 132 ramp clocks, 147 clocks or 36.75 us in all. The code is VRECT/17.5 mV - 2 by design, floored, and reads 0 below zero and 127 at overflow. The production trim script (model/calibration.py) takes two count-mode conversions at 0.2 V and 1.85 V at trim 16, 1.2 V and 27 C, and returns the trim code and the offset code in quarter LSBs that the host stores and subtracts.
+
 ## Files
 
 | Path | Content |
@@ -64,7 +81,7 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice, 
 | circuit/ | one block a file: divider, sampler, ramp_source, bias, integrator, comparator, ramp_core, ramp_adc |
 | rtl/adc_ctrl.sv | conversion control |
 | scripts/ | Yosys script and the writer of the logic's SPICE subcircuit |
-| bench/ | ngspice decks, the tag fixture around the IP, and the trim command bench |
+| bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim command bench |
 | model/calibration.py | production trim rule |
 | tests/ | pytest tests and the Icarus testbench of adc_ctrl |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
