@@ -87,11 +87,17 @@ def production_header(header):
     return text
 
 
-def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
+def prepare(workdir):
+    """Output buffer and co-simulated top level, written once into the run folder."""
     buffer = workdir / f"{OUTPUT_BUFFER}.spice"
     buffer.write_text(kit_cell(OUTPUT_BUFFER))
     top = workdir / "ramp_adc_cosim.spice"
     top.write_text((ROOT / "bench/ramp_adc_cosim.spice").read_text().replace("$ROOT", str(ROOT)))
+    return buffer, top
+
+
+def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
+    buffer, top = workdir / f"{OUTPUT_BUFFER}.spice", workdir / "ramp_adc_cosim.spice"
     deck = DECK.format(
         title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top, low=low, high=high,
         trim=trim, count_mode=count_mode, vdd=vdd,
@@ -126,6 +132,7 @@ def main():
         return 2
 
     try:
+        prepare(workdir)
         production = workdir / "production_header.spice"
         production.write_text(production_header(header))
 
