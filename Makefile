@@ -24,7 +24,7 @@ build/adc_ctrl/adc_ctrl.v: rtl/adc_ctrl.sv scripts/synth.ys
 $(LOGIC): build/adc_ctrl/adc_ctrl.v scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) $@
 
-$(COSIM): bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v
+$(COSIM): bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v rtl/logic_always_on.sv
 	iverilog -g2012 -gno-specify -o $@ $^ $(VERILOG_MODELS)
 
 # the supply current row stays open while the logic runs in Icarus, so the

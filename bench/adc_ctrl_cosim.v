@@ -1,23 +1,36 @@
 `timescale 1ns / 1ps
 
-// adc_ctrl with its ports as two ascending vectors, for ngspice's d_cosim
+// the always-on cells and adc_ctrl with their ports as two ascending vectors,
+// for ngspice's d_cosim
 module adc_ctrl_cosim (
     input  [0:4]  in,
     output [0:11] out
 );
 
+  wire clk_n, reset_n, hold_release, ramp_run;
   wire [6:0] code;
 
-  adc_ctrl logic_under_test (
+  logic_always_on always_on (
       .clk(in[0]),
-      .start(in[1]),
       .pd(in[2]),
+      .hold_release(hold_release),
+      .ramp_run(ramp_run),
+      .clk_n(clk_n),
+      .reset_n(reset_n),
+      .hold_clear(out[2]),
+      .ramp_reset(out[3])
+  );
+
+  adc_ctrl logic_under_test (
+      .clk_n(clk_n),
+      .reset_n(reset_n),
+      .start(in[1]),
       .count_mode(in[3]),
       .cmp(in[4]),
       .divider_en(out[0]),
       .sample(out[1]),
-      .hold_clear(out[2]),
-      .ramp_reset(out[3]),
+      .hold_release(hold_release),
+      .ramp_run(ramp_run),
       .done(out[4]),
       .code(code)
   );

@@ -9,15 +9,14 @@ ramp_adc one conversion at {vrect}
 
 .control
 set num_threads=1
-let vhalf = supply/2
-stop when v(done) > 0.6
+stop when v(done) > $&vstop
 tran 50n 80u 0 200n
 
 * timing
-meas tran m_start when v(start)=$&vhalf rise=1
-meas tran m_done when v(done)=$&vhalf rise=1
-meas tran m_release when v(xadc.ramp_reset)=$&vhalf fall=1
-meas tran m_edge when v(xadc.cmp)=$&vhalf rise=1 from=$&m_release
+meas tran m_start when v(start)=$&vmeasure rise=1
+meas tran m_done when v(done)=$&vmeasure rise=1
+meas tran m_release when v(xadc.ramp_reset)=$&vmeasure fall=1
+meas tran m_edge when v(xadc.cmp)=$&vmeasure rise=1 from=$&m_release
 
 * code after done
 let read_at = m_done - 10n
@@ -25,7 +24,7 @@ let code = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5 code6
   meas tran m_bit find v($bit) at=$&read_at
-  if m_bit > vhalf
+  if m_bit > vmeasure
     let code = code + weight
   end
   let weight = weight * 2
@@ -36,10 +35,11 @@ meas tran m_idd avg i(vdd_src) from=$&m_start to=$&m_done
 meas tran m_ilogic avg i(vlogic_src) from=$&m_start to=$&m_done
 meas tran m_irect avg i(vrect_src) from=$&m_start to=$&m_done
 
-let ideal = level/17.5m - 2
-let fraction = (m_edge - m_release)/250n - 2
-let code_error_lsb = code - ideal
-let code_error_pct = 100*code_error_lsb/ideal
+* designed code, floored like the converter's
+let designed = floor(level/17.5m) - 14
+let fraction = (m_edge - m_release)/250n - 14
+let code_error_lsb = code - designed
+let code_error_pct = 100*code_error_lsb/designed
 let conversion_us = (m_done - m_start)*1e6
 * the logic runs in Icarus, so only its output buffers draw from vdd_logic here
 let analog_ua = -(m_idd + m_irect)*1e6

@@ -1,6 +1,10 @@
 * the tag around ramp_adc: source impedances, pins and loads
 * the deck sets the levels, the trim, the mode, pd release, the clock windows and the starts.
 * clock windows open and close 200 ns into a clock period, while the raw clock is low.
+* every edge is timed at half the supply. a deck that stops at done stops at vstop, above
+* that level, so the last edge is always inside the run.
+
+.csparam vmeasure={vdd/2} vstop={0.8*vdd}
 
 vrect_src vrect_s 0 pwl(0 {level} {t_level2} {level} {t_level2+1u} {level2})
 rrect vrect_s vrect 1k

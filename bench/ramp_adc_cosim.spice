@@ -1,6 +1,6 @@
 * ramp_adc for the whole-converter benches
 * The analog blocks are the leaf cells on transistors. The control logic is the synthesised
-* gate netlist of adc_ctrl run in Icarus through d_cosim, because ngspice stops with "timestep
+* gate netlist of adc_ctrl and the always-on cells run in Icarus through d_cosim, because ngspice stops with "timestep
 * too small" within a few clocks when the logic runs as transistors (doc/failures.rst). Its
 * outputs reach the analog blocks and the pins through kit buffers on vdd_logic.
 

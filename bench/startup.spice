@@ -1,7 +1,7 @@
 ramp_adc first conversion 20 us after power-down against a settled one at {vrect}
 .param level={vrect} level2={vrect} t_level2=1 trim=16 count_mode=0
-.param t_wake=0.2u t_clock=19.2u t_clock_end=50.2u t_clock2=59.2u t_clock2_end=90.2u
-.param t_start=20.23u t_start2=60.03u start_len=250n
+.param t_wake=0.2u t_clock=19.2u t_clock_end=97.2u t_clock2=200 t_clock2_end=201
+.param t_start=20.23u t_start2=58.03u start_len=250n
 .csparam supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
@@ -9,18 +9,17 @@ ramp_adc first conversion 20 us after power-down against a settled one at {vrect
 
 .control
 set num_threads=1
-let vhalf = supply/2
-tran 50n 92u 0 200n
+tran 50n 97u 0 200n
 
 * comparator edge after each ramp release
-meas tran m_release1 when v(xadc.ramp_reset)=$&vhalf fall=1
-meas tran m_edge1 when v(xadc.cmp)=$&vhalf rise=1 from=$&m_release1
-meas tran m_release2 when v(xadc.ramp_reset)=$&vhalf fall=2
-meas tran m_edge2 when v(xadc.cmp)=$&vhalf rise=1 from=$&m_release2
-meas tran m_done2 when v(done)=$&vhalf rise=2
+meas tran m_release1 when v(xadc.ramp_reset)=$&vmeasure fall=1
+meas tran m_edge1 when v(xadc.cmp)=$&vmeasure rise=1 from=$&m_release1
+meas tran m_release2 when v(xadc.ramp_reset)=$&vmeasure fall=2
+meas tran m_edge2 when v(xadc.cmp)=$&vmeasure rise=1 from=$&m_release2
+meas tran m_done2 when v(done)=$&vmeasure rise=2
 
-let first = (m_edge1 - m_release1)/250n - 2
-let settled = (m_edge2 - m_release2)/250n - 2
+let first = (m_edge1 - m_release1)/250n - 14
+let settled = (m_edge2 - m_release2)/250n - 14
 let code_error_lsb = first - settled
 if settled < 1 or settled > 126
   echo "error: settled code $&settled is off scale at this level"

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Production trim of ramp_adc on transistors, then its errors at the corner.
 
-Run by signoff as a command bench. Two count-mode conversions at 0.2 V and
-1.85 V, trim 16, the corner's process, 1.2 V and 27 C, give the trim and offset
-codes by the production rule. Conversions at 1.1 V and 2.1 V with that trim,
-at the corner's supply and temperature, give the errors after trim from the
-comparator edge times.
+Run by signoff as a command bench. Two count-mode conversions at the production
+levels, trim 16, the corner's process, 1.2 V and 27 C, give the trim and offset
+codes by the production rule. Conversions at the same levels with that trim, at
+the corner's supply and temperature, give the errors after trim from the
+comparator edge times, and one at 2.2 V the headroom below code 127.
 """
 
 import os
@@ -17,14 +17,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.calibration import CalibrationError, Reading, errors_after_trim, production_trim  # noqa: E402
+from model.calibration import (  # noqa: E402
+    DESIGNED_OFFSET_LSB, PRODUCTION_LEVELS_V, CalibrationError, Reading, errors_after_trim,
+    production_trim,
+)
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OUTPUT_BUFFER = "sg13g2_buf_1"
 PRODUCTION_VDD = 1.2
 PRODUCTION_TEMP = 27
-PRODUCTION_LEVELS = (0.2, 1.85)
-CHECK_LEVELS = (1.1, 2.1)
+TOP_LEVEL = 2.2
+FULL_CODE = 127
 
 DECK = """\
 * {title}
@@ -34,31 +37,30 @@ DECK = """\
 .param level={low} level2={high} t_level2={t_level2} trim={trim} count_mode={count_mode}
 .param t_wake=0.2u t_clock=39.2u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
 .param t_start=40.03u t_start2={t_start2} start_len=250n
-.csparam supply={vdd}
+.csparam conversions={conversions}
 .include {top}
 .include {root}/bench/fixture.spice
 .option method=gear klu
 
 .control
 set num_threads=1
-let vhalf = supply/2
 tran 50n {t_end} 0 200n
 let conversion = 1
-while conversion <= 2
-  meas tran m_done when v(done)=$&vhalf rise=$&conversion
-  meas tran m_release when v(xadc.ramp_reset)=$&vhalf fall=$&conversion
-  meas tran m_edge when v(xadc.cmp)=$&vhalf rise=1 from=$&m_release
+while conversion <= conversions
+  meas tran m_done when v(done)=$&vmeasure rise=$&conversion
+  meas tran m_release when v(xadc.ramp_reset)=$&vmeasure fall=$&conversion
+  meas tran m_edge when v(xadc.cmp)=$&vmeasure rise=1 from=$&m_release
   let read_at = m_done - 10n
   let code = 0
   let weight = 1
   foreach bit code0 code1 code2 code3 code4 code5 code6
     meas tran m_bit find v($bit) at=$&read_at
-    if m_bit > vhalf
+    if m_bit > vmeasure
       let code = code + weight
     end
     let weight = weight * 2
   end
-  let fraction = (m_edge - m_release)/250n - 2
+  let fraction = (m_edge - m_release)/250n + {offset}
   echo "result $&conversion $&code $&fraction"
   let conversion = conversion + 1
 end
@@ -96,12 +98,19 @@ def prepare(workdir):
     return buffer, top
 
 
-def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
+def simulate(workdir, name, header, netlist, levels, trim, count_mode, vdd):
+    """Conversions at one or two levels, as (code, fractional code) pairs."""
     buffer, top = workdir / f"{OUTPUT_BUFFER}.spice", workdir / "ramp_adc_cosim.spice"
+    if len(levels) == 2:
+        timing = dict(t_level2="63u", t_start2="65.03u", t_clock_end="105.2u", t_end="105u")
+    elif len(levels) == 1:
+        timing = dict(t_level2="200", t_start2="201", t_clock_end="80.2u", t_end="80u")
+    else:
+        raise BenchError(f"{name}: one or two levels, not {len(levels)}")
     deck = DECK.format(
-        title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top, low=low, high=high,
-        trim=trim, count_mode=count_mode, vdd=vdd,
-        t_level2="63u", t_start2="65.03u", t_clock_end="105.2u", t_end="105u",
+        title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top,
+        low=levels[0], high=levels[-1], conversions=len(levels), offset=DESIGNED_OFFSET_LSB,
+        trim=trim, count_mode=count_mode, vdd=vdd, **timing,
     )
     path = workdir / f"{name}.sp"
     path.write_text(deck)
@@ -113,12 +122,13 @@ def simulate(workdir, name, header, netlist, low, high, trim, count_mode, vdd):
     results = {}
     for match in re.finditer(r"^result (\d+) (\S+) (\S+)\s*$", text, flags=re.M):
         results[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    if done.returncode != 0 or set(results) != {1, 2}:
+    expected = set(range(1, len(levels) + 1))
+    if done.returncode != 0 or set(results) != expected:
         raise BenchError(f"{name}: ngspice exit {done.returncode}, results {sorted(results)}; see {log}")
     for code, fraction in results.values():
-        if fraction != fraction or not -10 < fraction < 140:
+        if fraction != fraction or not -20 < fraction < 140:
             raise BenchError(f"{name}: fractional code {fraction} is not a conversion; see {log}")
-    return results[1], results[2]
+    return [results[n] for n in sorted(results)]
 
 
 def main():
@@ -137,20 +147,24 @@ def main():
         production.write_text(production_header(header))
 
         # production trim at 1.2 V and 27 C
-        low, high = simulate(workdir, "production", production, netlist, *PRODUCTION_LEVELS,
+        low, high = simulate(workdir, "production", production, netlist, PRODUCTION_LEVELS_V,
                              trim=16, count_mode=1, vdd=PRODUCTION_VDD)
-        result = production_trim(Reading(PRODUCTION_LEVELS[0], int(low[0])),
-                                 Reading(PRODUCTION_LEVELS[1], int(high[0])))
+        result = production_trim(Reading(PRODUCTION_LEVELS_V[0], int(low[0])),
+                                 Reading(PRODUCTION_LEVELS_V[1], int(high[0])))
 
-        # errors after trim at the corner
-        first, second = simulate(workdir, "trimmed", header, netlist, *CHECK_LEVELS,
+        # errors after trim at the corner, on the line through the production levels
+        first, second = simulate(workdir, "trimmed", header, netlist, PRODUCTION_LEVELS_V,
                                  trim=result.trim, count_mode=0, vdd=corner_vdd)
         for code, _ in (first, second):
-            if not 0 < code < 127:
+            if not 0 < code < FULL_CODE:
                 raise BenchError(f"code {code:.0f} after trim is off scale")
-        fs_error, offset = errors_after_trim((CHECK_LEVELS[0], first[1]),
-                                             (CHECK_LEVELS[1], second[1]),
+        fs_error, offset = errors_after_trim((PRODUCTION_LEVELS_V[0], first[1]),
+                                             (PRODUCTION_LEVELS_V[1], second[1]),
                                              result.offset_code_lsb)
+
+        # headroom at the limiter ceiling
+        (top,) = simulate(workdir, "top", header, netlist, (TOP_LEVEL,),
+                          trim=result.trim, count_mode=0, vdd=corner_vdd)
     except (BenchError, CalibrationError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -163,6 +177,8 @@ def main():
     print(f"code_high = {second[1]:.4f}")
     print(f"fs_error_pct = {fs_error:.4f}")
     print(f"offset_lsb = {offset:.4f}")
+    print(f"code_top = {top[1]:.4f}")
+    print(f"top_headroom_lsb = {FULL_CODE - top[1]:.4f}")
     return 0
 
 

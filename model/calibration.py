@@ -11,12 +11,13 @@ import sys
 from dataclasses import dataclass
 
 LSB_V = 0.0175
-DESIGNED_OFFSET_LSB = -2.0
+DESIGNED_OFFSET_LSB = -14.0
 NOMINAL_TRIM = 16
 MAIN_LEG_UNITS = 84
 TRIM_MAX = 31
 COUNT_MODULO = 128
-OFFSET_STEP_LSB = 0.25
+OFFSET_STEP_LSB = 0.125
+PRODUCTION_LEVELS_V = (0.4, 2.05)
 
 
 class CalibrationError(ValueError):

@@ -11,8 +11,8 @@ import re
 import sys
 
 PORT_ORDER = [
-    "clk", "start", "pd", "count_mode", "cmp",
-    "divider_en", "sample", "hold_clear", "ramp_reset",
+    "clk_n", "reset_n", "start", "count_mode", "cmp",
+    "divider_en", "sample", "hold_release", "ramp_run",
     "code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]", "code[6]",
     "done",
 ]

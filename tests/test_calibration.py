@@ -7,30 +7,45 @@ from model.calibration import (
 )
 
 LSB = 0.0175
+LOW, HIGH = 0.4, 2.05
 
 
 def count_mode_reading(level_v, gain, offset_lsb):
-    code = gain * level_v / LSB - 2 + offset_lsb
+    code = gain * level_v / LSB - 14 + offset_lsb
     return Reading(level_v, math.floor(2 * code) % 128)
 
 
 def synthetic_part(gain, offset_lsb):
-    return (count_mode_reading(0.2, gain, offset_lsb),
-            count_mode_reading(1.85, gain, offset_lsb))
+    return count_mode_reading(LOW, gain, offset_lsb), count_mode_reading(HIGH, gain, offset_lsb)
 
 
 def test_synthetic_part_gets_its_trim_and_offset():
     result = production_trim(*synthetic_part(0.95, 0.3))
     assert result.trim == 11
     assert result.gain == pytest.approx(0.95, abs=0.006)
-    expected_offset = 0.3 * 100 / 95 - 2
-    assert abs(result.offset_code_lsb - expected_offset) <= 0.25 + 0.02
+    expected_offset = 0.3 * 100 / 95 - 14
+    # intercept quantisation of the two readings, plus the rounding to an eighth
+    assert abs(result.offset_code_lsb - expected_offset) <= 0.42 + 0.0625
 
 
 def test_nominal_part_keeps_trim_16():
     result = production_trim(*synthetic_part(1.0, 0.0))
     assert result.trim == 16
-    assert result.offset_code_lsb == pytest.approx(-2.0, abs=0.25)
+    assert result.offset_code_lsb == pytest.approx(-14.0, abs=0.25)
+
+
+def test_offset_code_is_in_eighths():
+    for offset in (-0.6, 0.13, 0.45):
+        code = production_trim(*synthetic_part(1.0, offset)).offset_code_lsb
+        assert code * 8 == round(code * 8)
+
+
+@pytest.mark.parametrize("phase", [i / 8 for i in range(8)])
+def test_review_part_ends_within_1pct(phase):
+    # gain 1.024 and +0.55 LSB against the designed offset, at eight quantisation phases
+    result = production_trim(*synthetic_part(1.024, 0.55 + phase / 2))
+    assert result.trim in (18, 19)
+    assert abs(1.024 * 100 / (84 + result.trim) - 1) < 0.01
 
 
 def test_fast_and_slow_parts_move_the_trim_opposite_ways():
@@ -38,9 +53,11 @@ def test_fast_and_slow_parts_move_the_trim_opposite_ways():
     assert production_trim(*synthetic_part(1.12, 0.0)).trim == 28
 
 
-def test_review_part_with_wrapped_count_gets_trim_18():
-    result = production_trim(Reading(0.2, 24), Reading(1.85, 89))
-    assert result.trim == 18
+def test_wrapped_high_count_is_unwrapped():
+    low, high = synthetic_part(1.0, 0.0)
+    # 2.05 V counts 206 half LSBs, which reads 78
+    assert high.count == 78
+    assert production_trim(low, high).trim == 16
 
 
 def test_trim_is_limited_to_the_code_range():
@@ -54,8 +71,8 @@ def test_levels_in_the_wrong_order_fail():
         production_trim(high, low)
 
 
-@pytest.mark.parametrize("bad", [None, Reading(1.85, 128), Reading(1.85, -1),
-                                 Reading(1.85, "89"), Reading(float("nan"), 89)])
+@pytest.mark.parametrize("bad", [None, Reading(HIGH, 128), Reading(HIGH, -1),
+                                 Reading(HIGH, "78"), Reading(float("nan"), 89)])
 def test_missing_or_garbled_reading_fails(bad):
     low, _ = synthetic_part(1.0, 0.0)
     with pytest.raises(CalibrationError):

@@ -1,18 +1,18 @@
-module adc_ctrl(clk, start, pd, count_mode, cmp, divider_en, sample, hold_clear, ramp_reset, code, done);
-  input clk;
+module adc_ctrl(clk_n, start, reset_n, count_mode, cmp, divider_en, sample, hold_release, ramp_run, code, done);
+  input clk_n;
   input start;
-  input pd;
+  input reset_n;
   input count_mode;
   input cmp;
   output divider_en;
   output sample;
-  output hold_clear;
-  output ramp_reset;
+  output hold_release;
+  output ramp_run;
   output [6:0] code;
   output done;
   wire _0_;
   sg13g2_nand2_1 _1_ (
-    .A(clk),
+    .A(clk_n),
     .B(start),
     .Y(_0_)
   );
@@ -21,7 +21,7 @@ module adc_ctrl(clk, start, pd, count_mode, cmp, divider_en, sample, hold_clear,
     .Y(done)
   );
   sg13g2_nor4_1 _3_ (
-    .A(pd),
+    .A(reset_n),
     .B(count_mode),
     .C(cmp),
     .D(_0_),
@@ -33,8 +33,8 @@ module adc_ctrl(clk, start, pd, count_mode, cmp, divider_en, sample, hold_clear,
     .Y(sample)
   );
   sg13g2_inv_1 _6_ (
-    .A(pd),
-    .Y(hold_clear)
+    .A(reset_n),
+    .Y(hold_release)
   );
   sg13g2_inv_1 _7_ (
     .A(_0_),
@@ -59,6 +59,6 @@ module adc_ctrl(clk, start, pd, count_mode, cmp, divider_en, sample, hold_clear,
   sg13g2_tielo _13_ (
     .L_LO(code[6])
   );
-  assign ramp_reset = _0_;
+  assign ramp_run = _0_;
   assign code[1:0] = _4_[1:0];
 endmodule
