@@ -40,11 +40,28 @@ Timestep failure in the logic
    still runs it as transistors. The logic's switching current therefore has
    no transistor figure yet, which keeps the supply current row open.
 
+Longest conversion one clock over
+   With the ramp released fourteen clocks before code 0, the logic testbench
+   counted 156.84 clocks from the start edge to done for a conversion with no
+   comparator edge, against 156 allowed. Cause: the counter stopped one edge
+   after it reached 127, so a ramp without an edge ran 144 clocks. Fix: the
+   counter stops on the edge that takes it to 127, and the longest conversion
+   is 155.84 clocks.
+
+Power-down leakage of the logic
+   The first landing drew 623 nA in power-down at ff_hot, of which 612 nA was
+   the leakage of the 136 thin-oxide logic cells. Fix: the gated logic sits on
+   a rail switched off by a thick-oxide header (circuit/logic_power.spice), its
+   outputs are clamped to vss in power-down, and only six kit cells stay on
+   vdd_logic. The powerdown bench reads 42.6 nA at ff_hot, of which the
+   always-on cells draw 31.6 nA and the off header 0.016 nA.
+
 Comparator output at mid-rail in idle
    With the ramp in reset and the hold cleared, both comparator inputs sit at
    vss. The balanced preamplifier left cmp near mid-rail at the synchroniser's
    D input, which also stalled the transient. Fix: the comparator gets a blank
-   input, driven by ramp_reset, that holds its second stage at vdd.
+   input, driven by ramp_reset. It now holds the first stage's output low, so
+   cmp starts low when the ramp is released.
 
 Comparator
 ----------
@@ -54,6 +71,22 @@ Slow first cut
    sized against the mirror load and tripped 50 mV above the mirror level,
    while the preamplifier gain is only about 30. Fix: the second-stage NMOS
    (2 um by 2 um) is sized to trip at the mirror level.
+
+Delay that follows the held level
+   The core_linearity bench read a delay 0.29 to 0.40 clock shorter at a held
+   53 mV than at 0.30 V, against 0.15 allowed. Cause: at ramp release the minus
+   input device is turned on by an amount that depends on the held level, so
+   it kicks a level-dependent charge into the floating hold (0.71 mV at 53 mV
+   and 1.41 mV at 0.30 V at tt), and the hold gets it back only at the
+   crossing. The static offset moves by only 20 uV over the input range.
+   Attempts: smaller input pairs (2u/0.5u gave -0.16 clock at ff_hot, and every
+   size raised the offset), then a tail split in two halves joined by a 1 um
+   switch (-0.05 clock at ff_hot but +0.17 at ss_cold, because the join switch
+   conducts poorly at low common mode there). Fix: the split tail with a 4 um
+   join switch, gated by blank. While blanked each input device carries half
+   the tail as at the trip point, so the kick no longer follows the level. The
+   spread is +0.002, +0.052 and -0.023 clock at tt, ss_cold and ff_hot, and the
+   offset sigma fell from 2.04 mV to 1.27 mV.
 
 Charge kicked into ramp and hold
    A 10 um by 2 um input pair with its bulk at the source moved the hold by

@@ -1,6 +1,6 @@
 # ramp_adc
 
-ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz RFID tag how much supply its rectifier delivers, so the tag's control logic starts the erase and program charge pumps only when the rail can carry them. The rail VRECT (1.0 to 2.2 V) is divided by 7.5 in a switched rhigh divider and sampled onto a 1 pF MIM hold capacitor through a thick-oxide switch whose gate is bootstrapped to about twice VDD. A 1.07 pF MIM integrator is then charged by a trimmed copy of the 10 nA reference current, and a PMOS-input comparator stops a 7-bit counter when the ramp passes the held sample. One LSB is 17.5 mV of VRECT and every code carries a designed offset of -2 LSB. Gain and offset are calibrated once in production from two conversions in a half-LSB count mode.
+ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz RFID tag how much supply its rectifier delivers, so the tag's control logic starts the erase and program charge pumps only when the rail can carry them. The rail VRECT (1.0 to 2.2 V) is divided by 7.5 in a switched rhigh divider and sampled onto a 1 pF MIM hold capacitor through a thick-oxide switch whose gate is bootstrapped to about twice VDD. A 1.07 pF MIM integrator is then charged by a trimmed copy of the 10 nA reference current, and a PMOS-input comparator stops a 7-bit counter when the ramp passes the held sample. One LSB is 17.5 mV of VRECT and every code carries a designed offset of -14 LSB, because the ramp is released fourteen clocks before code 0. The control logic sits on a rail that a thick-oxide header switches off in power-down, with its outputs clamped to their idle levels. Gain and offset are calibrated once in production from two conversions in a half-LSB count mode.
 
 ```
  VRECT ──┬─ divider ── tap ── sampler ──── hold ─────────────►- ┐
@@ -9,8 +9,8 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
  IREF ── ramp_source ── ramp ── integrator (1.07 pF MIM, reset) ┘                     │
  TRIM[4:0] ─┘ (cascoded PMOS mirror, follower, 5 binary legs)                         │
  CLK, START, PD, COUNT_MODE ──────────── adc_ctrl (sg13g2_stdcell) ◄──────────────────┘
-                                           ├─► divider_en, sample, hold_clear, ramp_reset
-                                           └─► CODE[6:0], DONE
+ VDD_LOGIC ── logic_power (header, clamps, ├─► divider_en, sample, hold_clear, ramp_reset
+              always-on cells) ── gated ───┘─► CODE[6:0], DONE
 ```
 
 ## Results
@@ -65,21 +65,24 @@ The project needs `signoff`, the sign-off tool of this workplace, with ngspice, 
 | vdd, vdd_logic, vss | supply | 1.08 to 1.32 V | analog blocks, control logic, ground |
 | iref | in | 10 nA, sunk by the tag | reference current, drawn from a PMOS mirror |
 | clk | in | 4 MHz, VDD levels | conversion clock |
-| start | in | one clock or more | starts a conversion on its rising edge and clears done at once |
+| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once |
 | count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
-| pd | in | high = power-down | holds the logic in reset, gates the clock and opens every bias path |
+| pd | in | high = power-down | switches the logic's rail off, clamps its outputs to their idle levels, gates the clock and opens every bias path |
 | trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
 | code[6:0] | out | VDD levels | result, valid while done is high |
 | done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
 
-A conversion takes the start synchroniser (2 to 3 clocks), 10 sample clocks, one ramp reset clock and at most 132 ramp clocks, 147 clocks or 36.75 us in all. The code is VRECT/17.5 mV - 2 by design, floored, and reads 0 below zero and 127 at overflow. The production trim script (model/calibration.py) takes two count-mode conversions at 0.2 V and 1.85 V at trim 16, 1.2 V and 27 C, and returns the trim code and the offset code in quarter LSBs that the host stores and subtracts.
+The sample phase starts at the start edge and lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (model/calibration.py) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and returns the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result.
+
+In power-down the gated rail is off and only six kit cells stay on vdd_logic: the clock gate NAND2, the pd inverter, a two-flop reset synchroniser clocked by the gate, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| circuit/ | one block a file: divider, sampler, ramp_source, bias, integrator, comparator, ramp_core, ramp_adc |
-| rtl/adc_ctrl.sv | conversion control |
+| circuit/ | one block a file: divider, sampler, ramp_source, bias, integrator, comparator, ramp_core, logic_power, ramp_adc |
+| rtl/adc_ctrl.sv | conversion control on the gated rail |
+| rtl/logic_always_on.sv | the always-on kit cells of circuit/logic_power.spice, for Icarus |
 | scripts/ | Yosys script and the writer of the logic's SPICE subcircuit |
 | bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim command bench |
 | model/calibration.py | production trim rule |
