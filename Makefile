@@ -10,7 +10,7 @@ LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic convert test signoff clean
+.PHONY: all logic convert test signoff crossings clean
 
 all: logic
 
@@ -38,6 +38,10 @@ test: logic
 
 signoff: logic
 	signoff run signoff/ramp_adc.toml
+
+# crossing corners, once, outside CI (doc/crossings.rst)
+crossings: logic
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

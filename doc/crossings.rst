@@ -1,0 +1,227 @@
+Corner crossings
+================
+
+The locked corners of ramp_adc pair slow transistors with low supply, cold and
+high-valued passives (ss_cold), and fast transistors with high supply, hot and
+low-valued passives (ff_hot). The specification's ranges also allow the other
+pairings. Each block's shortest testbench was run once at these crossings,
+outside CI, on the schematics. No block stopped working and no row was missed.
+
+Corners
+-------
+
+=========== =========== ========================== ============ ================
+Corner      Transistors Resistors, MIM caps, HBTs  VDD (V)      Temperature (C)
+=========== =========== ========================== ============ ================
+ss_hot      ss          wcs                        1.32         70
+ff_cold     ff          bcs                        1.08         0
+ss_bcs      ss          bcs                        1.08, 1.32   0, 70
+ff_wcs      ff          wcs                        1.08, 1.32   0, 70
+=========== =========== ========================== ============ ================
+
+ss_hot and ff_cold cross the transistor corners with the other end of supply
+and temperature, and keep the passives of their process as the locked corners
+do. ss_bcs and ff_wcs cross the passives against the transistors. Every block
+testbench takes about a minute or less, so these two were run at all four
+pairings of the supply and temperature ends instead of at one end chosen in
+advance. The pairing that came out worst is named with each block's results.
+The power-down testbench simulates the whole converter with its logic and was
+run at ss_hot and ff_cold only.
+
+Running
+-------
+
+``make crossings`` runs scripts/crossings.py. The script writes
+build/crossings/ramp_adc.toml, which includes signoff/ramp_adc.toml and adds the
+four corners. It then runs ``signoff sim`` once for each bench and corner with
+``--schematic``, and with ``--samples 0`` where a bench has mismatch rows. At
+ss_bcs and ff_wcs it adds ``--at vdd=1.08,1.32 --at temp=0,70``. Every run has
+one ngspice thread, and two runs go at a time. A bench that is missing from
+signoff/ramp_adc.toml is taken from signoff/ramp_core.toml in the same way.
+
+What a run printed is kept in build/crossings/BENCH/CORNER.log, and its decks and
+ngspice logs in build/crossings/BENCH/CORNER/spec. build/crossings/summary.txt
+collects every printout with its exit status, and the git blob of every circuit,
+deck and configuration at the start. The script exits with 1 when a run fails,
+misses a row or cannot run, or when a circuit, its deck or a configuration
+changes while it runs.
+
+The results below were made by ``make crossings`` on 2026-12-21 in 10 min 9 s of
+wall time (20 min 7 s of CPU time). The comparator simulated was
+circuit/comparator.spice at blob c8746e885112b1889327f7d14e77e41727af3853
+(``git hash-object``). Note that the ramp core's schematic carried no estimated
+wire loads at that time, because they had been taken out for the drawn core. At
+tt the 20 fF loads on vbp and vcp change the reference loop's phase margin by
+0.3 deg (83.2 deg with them, 83.5 deg without).
+
+Results
+-------
+
+Every figure is schematic. Rows with mismatch samples (trim_step_max,
+trim_step_min, comparator_offset_sigma and comparator_offset_sigma_corners) were
+left out. Their benches' nominal figures are given for reference and judge
+nothing.
+
+The comparator testbenches hold no kit passives, so their passive crossings
+repeat the transistor corner at the same supply and temperature. ss_bcs at
+1.32 V and 70 C gives exactly the figures of ss_hot, and ff_wcs at 1.08 V and
+0 C those of ff_cold.
+
+Divider and sampler
+~~~~~~~~~~~~~~~~~~~
+
+Bench sampler at VRECT of 1.0 and 2.2 V, row sampler_held_error (within
+±1 LSB). The worst pairing is high supply and cold, at -0.74 LSB for both
+passive crossings. The error grows by 0.16 to 0.28 LSB from 1.08 to 1.32 V,
+which points at the channel charge that the switch, with its gate bootstrapped
+from VDD, leaves on the hold capacitor when it opens.
+
+=========== ======= ======== ================ ================ ======
+Corner      VDD (V) Temp (C) At 1.0 V (LSB)   At 2.2 V (LSB)   Status
+=========== ======= ======== ================ ================ ======
+ss_hot      1.32    70       -0.61            -0.56            met
+ff_cold     1.08    0        -0.63            -0.52            met
+ss_bcs      1.08    0        -0.53            -0.38            met
+ss_bcs      1.32    0        -0.74            -0.66            met
+ss_bcs      1.08    70       -0.50            -0.32            met
+ss_bcs      1.32    70       -0.71            -0.61            met
+ff_wcs      1.08    0        -0.57            -0.56            met
+ff_wcs      1.32    0        -0.73            -0.74            met
+ff_wcs      1.08    70       -0.52            -0.45            met
+ff_wcs      1.32    70       -0.68            -0.63            met
+=========== ======= ======== ================ ================ ======
+
+The droop over the 35 us hold stays below 0.002 LSB everywhere.
+
+Ramp source and bias
+~~~~~~~~~~~~~~~~~~~~
+
+Bench ramp_trim without mismatch samples, row trim_span (at least 30%). The
+step figures are nominal, against trim_step_max (at most 1.5%) and
+trim_step_min (at least 0.5%), which are judged with mismatch. No pairing moves
+the span by more than 0.01%.
+
+=========== ======= ======== =============== ======== ============ ============= ======
+Corner      VDD (V) Temp (C) Code 16 (nA)    Span (%) Largest step Smallest step Status
+                                                      (%)          (%)
+=========== ======= ======== =============== ======== ============ ============= ======
+ss_hot      1.32    70       10.001          31.00    1.00         1.00          met
+ff_cold     1.08    0        9.999           31.00    1.00         1.00          met
+ss_bcs      1.08    0        10.000          31.00    1.00         1.00          met
+ss_bcs      1.32    0        10.000          31.00    1.00         1.00          met
+ss_bcs      1.08    70       10.000          31.00    1.00         1.00          met
+ss_bcs      1.32    70       10.000          31.00    1.00         1.00          met
+ff_wcs      1.08    0        9.999           31.00    1.00         1.00          met
+ff_wcs      1.32    0        9.999           31.00    1.00         1.00          met
+ff_wcs      1.08    70       10.000          31.00    1.00         1.00          met
+ff_wcs      1.32    70       10.000          30.99    1.00         1.00          met
+=========== ======= ======== =============== ======== ============ ============= ======
+
+Bench reference_loop, row reference_loop (phase margin of at least 45 deg). The
+lowest margin is at 1.08 V and 0 C, about 2 deg below the highest.
+
+=========== ======= ======== ==================== ================== ======
+Corner      VDD (V) Temp (C) Unity gain (kHz)     Phase margin (deg) Status
+=========== ======= ======== ==================== ================== ======
+ss_hot      1.32    70       47.7                 84.0               met
+ff_cold     1.08    0        60.6                 83.2               met
+ss_bcs      1.08    0        58.3                 82.6               met
+ss_bcs      1.32    0        61.2                 83.8               met
+ss_bcs      1.08    70       47.6                 83.3               met
+ss_bcs      1.32    70       47.5                 84.3               met
+ff_wcs      1.08    0        60.9                 82.7               met
+ff_wcs      1.32    0        60.8                 83.7               met
+ff_wcs      1.08    70       44.9                 83.7               met
+ff_wcs      1.32    70       44.6                 84.5               met
+=========== ======= ======== ==================== ================== ======
+
+Comparator
+~~~~~~~~~~
+
+Bench comparator_offset without mismatch samples. Its offset rows are sigmas
+over 30 samples and the crossing delay has no row, so nothing here is judged.
+The figures are the systematic offset at a held level of 0.15 V and the delay
+at the ramp's slope.
+
+=========== ======= ======== =========== ==========
+Corner      VDD (V) Temp (C) Offset (mV) Delay (ns)
+=========== ======= ======== =========== ==========
+ss_hot      1.32    70       -0.004      125.9
+ff_cold     1.08    0        -0.134      89.5
+ss_bcs      1.08    0        0.412       158.5
+ss_bcs      1.32    0        0.259       140.8
+ss_bcs      1.08    70       0.155       144.5
+ss_bcs      1.32    70       -0.004      125.9
+ff_wcs      1.08    0        -0.134      89.5
+ff_wcs      1.32    0        -0.218      78.4
+ff_wcs      1.08    70       -0.522      57.3
+ff_wcs      1.32    70       -0.658      41.7
+=========== ======= ======== =========== ==========
+
+Bench noise, row input_noise (at most 0.25 LSB rms). This is the schematic
+estimate from .noise on the comparator plus kT/C of the 1 pF hold capacitor.
+The hot pairings are the worst, at 0.054 LSB rms.
+
+=========== ======= ======== ================= ============ ============= ======
+Corner      VDD (V) Temp (C) Comparator (uV)   kT/C (uV)    Input (LSB)   Status
+=========== ======= ======== ================= ============ ============= ======
+ss_hot      1.32    70       103.1             68.8         0.053         met
+ff_cold     1.08    0        86.9              61.4         0.046         met
+ss_bcs      1.08    0        68.0              61.4         0.039         met
+ss_bcs      1.32    0        84.7              61.4         0.045         met
+ss_bcs      1.08    70       89.2              68.8         0.048         met
+ss_bcs      1.32    70       103.1             68.8         0.053         met
+ff_wcs      1.08    0        86.9              61.4         0.046         met
+ff_wcs      1.32    0        86.3              61.4         0.045         met
+ff_wcs      1.08    70       104.6             68.8         0.054         met
+ff_wcs      1.32    70       103.2             68.8         0.053         met
+=========== ======= ======== ================= ============ ============= ======
+
+Integrator and comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench core_linearity, row comparator_delay_spread (within ±0.15 clock). The
+bench also prints the INL of the comparator edge times. Its row (at most
+0.75 LSB) belongs to the drawn ramp core's own limits, which
+signoff/ramp_adc.toml does not include, so signoff printed the INL without
+judging it. Every INL figure is below 0.05 LSB. The worst pairing is the slow
+transistors at 1.08 V and 0 C, where the comparator's delay changes most over
+the input range. The ramp top is the ramp's level 150 clocks after release. It
+follows the MIM capacitor's corner and has no row.
+
+=========== ======= ======== ======== ============= ============= ============= ============ ======
+Corner      VDD (V) Temp (C) INL      Delay spread  Delay at      Delay at      Ramp top (V) Status
+                             (LSB)    (clock)       53 mV (ns)    0.30 V (ns)
+=========== ======= ======== ======== ============= ============= ============= ============ ======
+ss_hot      1.32    70       0.015    0.008         170.8         168.8         0.328        met
+ff_cold     1.08    0        0.009    -0.007        130.1         131.8         0.398        met
+ss_bcs      1.08    0        0.043    0.046         213.6         202.0         0.397        met
+ss_bcs      1.32    0        0.030    0.034         193.0         184.5         0.397        met
+ss_bcs      1.08    70       0.022    0.017         186.4         182.2         0.397        met
+ss_bcs      1.32    70       0.014    0.010         166.3         163.9         0.397        met
+ff_wcs      1.08    0        0.007    -0.009        130.8         133.0         0.328        met
+ff_wcs      1.32    0        0.003    -0.015        117.0         120.8         0.328        met
+ff_wcs      1.08    70       0.004    -0.022        80.3          85.8          0.328        met
+ff_wcs      1.32    70       0.006    -0.030        63.8          71.2          0.328        met
+=========== ======= ======== ======== ============= ============= ============= ============ ======
+
+Power-down
+~~~~~~~~~~
+
+Bench powerdown at VRECT of 2.2 V, ramp_adc and its logic on transistors. Row
+powerdown_current (at most 200 nA) is stated at ff_hot and was applied here as
+the same bound.
+
+=========== ======= ======== ============= ============= ============ ============ ======
+Corner      VDD (V) Temp (C) Supply (nA)   Analog (nA)   Logic (nA)   VRECT (nA)   Status
+=========== ======= ======== ============= ============= ============ ============ ======
+ss_hot      1.32    70       1.47          0.93          0.54         0.004        met
+ff_cold     1.08    0        3.28          0.79          2.49         0.001        met
+=========== ======= ======== ============= ============= ============ ============ ======
+
+Not covered
+-----------
+
+The crossings judge no mismatch rows, the sampler at VRECT of 1.1 and 2.1 V, or
+the power-down current at the passive crossings. The whole conversion and the
+trim were not run at the crossings.
