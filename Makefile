@@ -6,13 +6,15 @@ PYTHON   ?= python3
 VRECT    ?= 1.6
 CORNER   ?= tt
 
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic convert test signoff crossings clean
+.PHONY: all logic gds layout convert test signoff crossings clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC) $(COSIM)
 
@@ -27,16 +29,38 @@ $(LOGIC): build/adc_ctrl/adc_ctrl.v scripts/netlist_spice.py
 $(COSIM): bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v rtl/logic_always_on.sv
 	iverilog -g2012 -gno-specify -o $@ $^ $(VERILOG_MODELS)
 
+# ramp core layout
+GDS       := build/layout/ramp_core.gds
+EXTRACTED := build/extracted/ramp_core_merged.spice
+
+gds: $(GDS)
+
+layout: $(EXTRACTED)
+
+$(GDS): layout/ramp_core.tcl layout/rhigh_marks.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON) layout/rhigh_marks.py $@
+
+# the extracted core with its parallel units merged, which the benches simulate
+$(EXTRACTED): $(GDS) circuit/ramp_core.spice scripts/merge_parallel.py
+	signoff extract -D merged= signoff/ramp_core.toml ramp_core --to build/extracted/magic
+	$(PYTHON) scripts/merge_parallel.py build/extracted/magic/ramp_core.spice $@
+
+doc/ramp_core_layout.png: $(GDS) layout/ramp_core_png.py
+	$(PYTHON) layout/ramp_core_png.py $< $@
+
 # the supply current row stays open while the logic runs in Icarus, so the
 # target succeeds on a printed code rather than on the exit status of signoff sim
-convert: logic
+convert: logic layout
 	signoff sim signoff/ramp_adc.toml convert --corner $(CORNER) --at vrect=$(VRECT) | tee build/convert.log
 	grep -q "^convert $(CORNER) vrect=$(VRECT):.* code=" build/convert.log
 
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/ramp_core.toml
 	signoff run signoff/ramp_adc.toml
 
 # crossing corners, once, outside CI (doc/crossings.rst)

@@ -26,6 +26,5 @@ xcpdrop cpy cpy cptop vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2
 xcpsw cptop pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcptoppark cptop pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcppark vcp pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; cascodes rest on, mirrors off
-xvcpwire vcp vss cparasitic c=20f
 
 .ends bias

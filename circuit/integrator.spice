@@ -1,10 +1,10 @@
 .subckt integrator ramp reset vss
 
 * ramp capacitor
-* the 25.79 um side makes the ramp node 1.07 pF at tt together with the mirror outputs, the
-* reset switch, the wire and 20 fF of comparator input. retune it here alone.
-xcap ramp vss cap_cmim w=25.79u l=25.79u
-xwire ramp vss cparasitic c=20f
+* the 25.31 um side makes the ramp node 1.07 pF at tt together with the mirror outputs, the
+* reset switch, the comparator input and the extracted wiring of the drawn core. retune it
+* here and in layout/ramp_core.tcl together.
+xcap ramp vss cap_cmim w=25.31u l=25.31u
 
 * reset switch
 * thick oxide, because a thin-oxide switch leaks 70 pA or more at 0.3 V and 70 C.

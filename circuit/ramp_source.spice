@@ -16,7 +16,6 @@ xshunt vbp fold vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xload fold loadb vss rhigh w=0.5u l=35u b=29 ; 3.2 Mohm, 0.23 uA at tt
 xloadsw loadb pdn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xpark vbp pdn vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xvbpwire vbp vss cparasitic c=20f
 
 * main leg
 * every cascode is thick oxide. thin-oxide gate tunnelling put about 0.4 nA on the ramp at

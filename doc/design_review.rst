@@ -5,6 +5,9 @@ The plan of ramp_adc was reviewed before any circuit was designed, by reviewers
 who had only the specification and the plan. They worked concrete cases through
 it by hand and reported only faults they could show with a failing case. A
 second reading of the plan and the specification added four cases (C1 to C4).
+The first landing was then run and read, the plan revised, and the revision
+read again (L1 to L3, V1 to V4). G1 was found while the power-down rail was
+designed.
 The table gives each finding, its failing case, its severity, the fix and the
 bench, row or run that covers it. Figures are schematic figures at the corner
 named, from the run given.
@@ -35,14 +38,14 @@ named, from the run given.
        up to 1.25% and the trim code can be wrong. A part with gain 1.024 and
        offset 0.55 reads 24 and 217 counts (89 modulo 128).
      - high
-     - Production count mode in half LSBs, readings at 0.2 V and 1.85 V at
-       trim 16, the half-count mean removed, offset code in quarter LSBs.
+     - Production count mode in half LSBs, readings at 0.4 V and 2.05 V at
+       trim 16, the half-count mean removed, offset code in eighths of an LSB
+       (see V3).
      - The trim bench (rows fs_error_trimmed, offset_calibrated) applies the
        rule of model/calibration.py to the integer count-mode codes. The
-       pytest tests give that part trim 18, and fail on swapped levels and on a
-       missing or garbled reading. At tt the trim bench read counts 19 and 79, chose trim 16
-       and an offset code of -1.75 LSB, and left -0.76% full-scale error and
-       +0.63 LSB of offset (schematic, after trim).
+       pytest tests give that part trim 18 or 19 at eight quantisation
+       phases, each within 1% of full scale, and fail on swapped levels and on
+       a missing or garbled reading. Figures are under V3.
    * - R3 First conversion after power-down on an unsettled mirror
      - The gate line of the mirror (several pF) is charged by 10 nA alone, so
        20 us after pd falls the ramp current is 25% to 33% short.
@@ -60,19 +63,16 @@ named, from the run given.
      - high
      - The raw clock meets pd in one NAND2 only, pd holds every flip-flop in
        reset, and the flow will fill with fill cells only.
-     - Row powerdown_current at ff_hot, with the clock gate's share printed
-       apart. The sign-off run of 2026-12-20 gave 623 nA at ff_hot
-       (schematic), of which the logic leaks 612 nA and the clock gate 0.2 nA.
-       The row is open in signoff/pending: the logic has 23 flip-flops, not 14,
-       and its leakage alone is three times the limit.
+     - Row powerdown_current at ff_hot. The first landing drew 623 nA, of
+       which the logic leaked 612 nA, so the logic's rail is now switched off
+       (L1).
    * - R5 No headroom at 2.2 V
      - 2.2 V crossed at 125.7 clocks leaves 2.3 LSB for delay, residual gain and
        comparator offset.
      - medium
-     - The ramp is released two clocks before the count, so every code carries
-       -2 LSB and 4.3 LSB of headroom stands at 2.2 V. C4 shows this is not
-       enough for a three-sigma comparator offset.
-     - Rows conversion_typical and conversion_corners at 2.2 V.
+     - First fixed with two pre-ramp clocks, which C4 and L2 showed too few.
+       The ramp is now released fourteen clocks before code 0 (L2).
+     - Rows conversion_corners and top_headroom at 2.2 V (figures under L2).
    * - R6 Logic current budget too low
      - 23 to 25 flip-flops and the clock tree need 3.3 to 3.7 uA.
      - medium
@@ -105,10 +105,10 @@ named, from the run given.
      - done fell only after the start synchroniser, so a host polling done one
        clock after start read the previous result.
      - high
-     - A flip-flop clocked by start clears done at once. It is released when
-       the conversion runs.
-     - Logic testbench: done is low one clock after start in every conversion,
-       at twelve different levels.
+     - A flip-flop clocked by start clears done at once. It is now held until
+       its own sample phase ends (V2).
+     - Logic testbench: done is low 1 ns after the start edge in every
+       conversion.
    * - C3 Trimmed full scale shown on the schematic ramp core
      - The requirement asks for the ramp core extracted, and no configuration
        runs DRC, LVS or extraction.
@@ -122,6 +122,93 @@ named, from the run given.
        offset bench) plus delay and the budgeted gain error after trim
        exceed it, so the top of the range reads 127.
      - medium
-     - Not fixed. More pre-ramp clocks change the designed offset of -2 LSB
-       that the conversion rows are written against.
-     - Open, listed in signoff/pending (case.top_headroom).
+     - Fixed by fourteen pre-ramp clocks (L2).
+     - Project row top_headroom (figures under L2).
+   * - L1 Logic leakage alone is three times the power-down limit
+     - 136 thin-oxide cells with 23 flip-flops leaked 612 nA at ff_hot on
+       transistors, while the analog blocks drew 11 nA.
+     - high
+     - The gated logic sits on a rail that an sg13_hv_pmos header switches
+       off in power-down, with a 0.94 pF MIM decoupling capacitor. Each output
+       is clamped to vss by an sg13_hv_nmos, and six kit cells stay on
+       vdd_logic (circuit/logic_power.spice).
+     - Row powerdown_current at ff_hot, 2.2 V, on transistors with the clock
+       running: {pd_total} nA, of which the always-on cells draw {pd_on} nA,
+       the gated logic {pd_gated} nA through the off header and the analog
+       blocks {pd_analog} nA ({run}, schematic). The logic testbench powers the
+       gated flip-flops up unknown and finds every output known two clocks
+       after pd falls.
+   * - L2 An untrimmed part clips at 2.2 V
+     - The wcs MIM corner raised the untrimmed gain by 9.1% at ss_cold, so
+       2.2 V read 127 and conversion_corners and conversion_time had no
+       figure there.
+     - high
+     - The ramp is released fourteen clocks before code 0, so 2.2 V reads
+       111 by design. The sample phase starts at the start edge and takes in
+       the synchroniser, so the longest conversion is 156 clocks.
+     - Rows conversion_corners and conversion_time: {conv_ss} at ss_cold and
+       2.2 V. Project row top_headroom, the trimmed code at 2.2 V at least
+       4 LSB below 127: {headroom} LSB at tt, ss_cold and ff_hot. The logic
+       testbench counts 155.84 clocks for a conversion with no comparator
+       edge ({run}, schematic).
+   * - L3 Kit-cell logic does not run as transistors in ngspice
+     - The synthesised adc_ctrl stops with "timestep too small" within
+       microseconds under every setting tried, so the supply current has no
+       transistor figure for the logic.
+     - high
+     - The whole-converter benches keep the co-simulated logic. The row stays
+       open until a setting carries the transistor logic through a
+       conversion, or the gated rail's current is measured over the clocks
+       that run.
+     - Row supply_current, open in signoff/pending with the analog figure.
+   * - V1 Always-on cells cannot share the synthesised block
+     - The flow has one supply net and the kit cells tie their n-wells to
+       their own VDD pin, so a clock gate and reset flip-flops inside adc_ctrl
+       are either gated with it or keep its leakage.
+     - high
+     - The clock gate NAND2, the pd inverter, the two reset flip-flops and two
+       output inverters are kit cells placed by hand in
+       circuit/logic_power.spice. adc_ctrl keeps the gated logic only, with
+       the released reset as an input.
+     - tests/test_logic_power.py holds the SPICE cells and their Icarus copy
+       (rtl/logic_always_on.sv) alike, pin by pin. The powerdown bench runs
+       them as transistors.
+   * - V2 done raised for the old code after a new start
+     - A start half a clock after the counter stopped was not yet seen by the
+       sequencer, which raised done with the previous code.
+     - medium
+     - The start edge sets a flip-flop that opens the sample phase and holds
+       done low until its own sample phase ends. The sequencer takes that
+       captured start, not the edge, so a start at any phase is converted once.
+     - Logic testbench: a start half a clock after the counter stops and at
+       eight phases of the last clock each ends with the new conversion's
+       code, and a start two clocks after pd falls converts.
+   * - V3 Offset after calibration over 1 LSB by the budget
+     - Readings good to 0.25 LSB at 0.4 and 2.05 V give 0.41 LSB of intercept
+       error at trim 6. A line through 1.1 and 2.1 V extended to 0 V adds the
+       bow of the transfer.
+     - high
+     - The rows after trim read their line through the production levels at
+       the corner's supply and temperature, and the offset code is stored in
+       eighths of an LSB.
+     - Rows fs_error_trimmed and offset_calibrated: {fs} % and {offset} LSB
+       at tt, ss_cold and ff_hot ({run}, {netlist}, after trim).
+   * - V4 Low production level below the comparator's delay band
+     - The 0.4 V level holds 53 mV. A longer delay there would move the
+       full-scale sum to 2.05% and the offset sum to 1.26 LSB.
+     - medium
+     - The comparator's tail is split in two halves, joined while the ramp
+       runs, so the hold is not kicked by a charge that follows its level
+       (design failures, Comparator).
+     - Project row comparator_delay_spread, within 0.15 clock: {spread}
+       clock at tt, ss_cold and ff_hot ({run}, {netlist}).
+   * - G1 An output clamped high powers the gated rail
+     - With the header off, a clamp pulling hold_clear or ramp_reset to vdd
+       forward-biases the driving cell's PMOS drain into its unpowered n-well,
+       which then charges the gated rail through the clamp.
+     - high
+     - Every clamp pulls to vss. The gated logic drives hold_release and
+       ramp_run, active low, and two always-on inverters make hold_clear and
+       ramp_reset.
+     - Row powerdown_current, whose bench prints the gated rail's voltage in
+       power-down ({gated_mv} mV at ff_hot).
