@@ -58,7 +58,7 @@ save v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8)
 + v(x1.hold) v(x2.hold) v(x3.hold) v(x4.hold) v(x5.hold) v(x6.hold) v(x7.hold) v(x8.hold)
 + v(x1.xcore.ramp) v(x2.xcore.ramp) v(x3.xcore.ramp) v(x4.xcore.ramp)
 + v(x5.xcore.ramp) v(x6.xcore.ramp) v(x7.xcore.ramp) v(x8.xcore.ramp)
-tran 10n $&finish 0 20n
+tran 10n $&finish 0 100n
 
 let vhalf = supply/2
 let held = vector(8)

@@ -13,7 +13,7 @@ xrefc iref vcp refx vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1
 * follows the pin with unity gain and the 10 nA charges the pin alone.
 xfollow fold iref vbp vbp sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; own well, no body effect
 xshunt vbp fold vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload fold loadb vss rhigh w=0.5u l=35u b=29 ; 3.2 Mohm, 0.23 uA at tt
+xload fold loadb vss rhigh w=0.5u l=35u b=15 ; 1.7 Mohm, 0.43 uA at tt, so the gate line slews fast enough with its drawn wiring
 xloadsw loadb pdn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xpark vbp pdn vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 

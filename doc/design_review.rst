@@ -56,7 +56,10 @@ named, from the run given.
        about 0.1 LSB.
      - Rows startup (at 1.6 V) and reference_loop. The sign-off run of 2026-12-20 gave -0.10, -0.06 and
        -0.12 LSB for startup and 83, 82 and 85 degrees of margin at tt,
-       ss_cold and ff_hot (schematic).
+       ss_cold and ff_hot (schematic). With the extracted ramp core the
+       startup row reads +0.81, +0.03 and +3.91 LSB, and is open at ff_hot
+       because the drawn wiring slows the 5 nA bias line (design failures,
+       Ramp core layout).
    * - R4 Power-down current over 200 nA
      - A clock gate cell and flip-flops on the running clock, decap fill and
        subthreshold leakage at 70 C exceed the limit.
@@ -133,9 +136,9 @@ named, from the run given.
        is clamped to vss by an sg13_hv_nmos, and six kit cells stay on
        vdd_logic (circuit/logic_power.spice).
      - Row powerdown_current at ff_hot, 2.2 V, on transistors with the clock
-       running: {pd_total} nA, of which the always-on cells draw {pd_on} nA,
-       the gated logic {pd_gated} nA through the off header and the analog
-       blocks {pd_analog} nA ({run}, schematic). The logic testbench powers the
+       running: 42.4 nA, of which the always-on cells draw 31.6 nA,
+       the gated logic 0.016 nA through the off header and the analog
+       blocks 10.7 nA (sign-off run of 2026-12-21, schematic). The logic testbench powers the
        gated flip-flops up unknown and finds every output known two clocks
        after pd falls.
    * - L2 An untrimmed part clips at 2.2 V
@@ -146,11 +149,11 @@ named, from the run given.
      - The ramp is released fourteen clocks before code 0, so 2.2 V reads
        111 by design. The sample phase starts at the start edge and takes in
        the synchroniser, so the longest conversion is 156 clocks.
-     - Rows conversion_corners and conversion_time: {conv_ss} at ss_cold and
+     - Rows conversion_corners and conversion_time: +11.7% and 38.5 us at ss_cold and
        2.2 V. Project row top_headroom, the trimmed code at 2.2 V at least
-       4 LSB below 127: {headroom} LSB at tt, ss_cold and ff_hot. The logic
+       4 LSB below 127: 14.0, 13.7 and 14.7 LSB at tt, ss_cold and ff_hot. The logic
        testbench counts 155.84 clocks for a conversion with no comparator
-       edge ({run}, schematic).
+       edge (sign-off run of 2026-12-21, schematic).
    * - L3 Kit-cell logic does not run as transistors in ngspice
      - The synthesised adc_ctrl stops with "timestep too small" within
        microseconds under every setting tried, so the supply current has no
@@ -191,8 +194,8 @@ named, from the run given.
      - The rows after trim read their line through the production levels at
        the corner's supply and temperature, and the offset code is stored in
        eighths of an LSB.
-     - Rows fs_error_trimmed and offset_calibrated: {fs} % and {offset} LSB
-       at tt, ss_cold and ff_hot ({run}, {netlist}, after trim).
+     - Rows fs_error_trimmed and offset_calibrated: +0.03, +0.04 and -0.01 % and -0.20, +0.37 and -0.14 LSB
+       at tt, ss_cold and ff_hot (sign-off run of 2026-12-21, extracted core, after trim).
    * - V4 Low production level below the comparator's delay band
      - The 0.4 V level holds 53 mV. A longer delay there would move the
        full-scale sum to 2.05% and the offset sum to 1.26 LSB.
@@ -200,8 +203,8 @@ named, from the run given.
      - The comparator's tail is split in two halves, joined while the ramp
        runs, so the hold is not kicked by a charge that follows its level
        (design failures, Comparator).
-     - Project row comparator_delay_spread, within 0.15 clock: {spread}
-       clock at tt, ss_cold and ff_hot ({run}, {netlist}).
+     - Project row comparator_delay_spread, within 0.15 clock: -0.040, +0.006 and -0.059
+       clock at tt, ss_cold and ff_hot (sign-off run of 2026-12-21, extracted core).
    * - G1 An output clamped high powers the gated rail
      - With the header off, a clamp pulling hold_clear or ramp_reset to vdd
        forward-biases the driving cell's PMOS drain into its unpowered n-well,
@@ -211,4 +214,4 @@ named, from the run given.
        ramp_run, active low, and two always-on inverters make hold_clear and
        ramp_reset.
      - Row powerdown_current, whose bench prints the gated rail's voltage in
-       power-down ({gated_mv} mV at ff_hot).
+       power-down (0.04 mV at ff_hot).

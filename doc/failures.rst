@@ -160,3 +160,75 @@ Charge drift of a 1 um switch
    and temperature. Cause: the released channel charge lands on the hold
    capacitor, because the tap node is only tens of fF. Fix: a 0.5 um switch,
    whose on-resistance is still under 3% of the tap resistance.
+
+Ramp core layout
+----------------
+
+Comparator slow on the first drawn core
+   The first cut of layout/ramp_core.tcl routed the comparator's inner nets
+   along long tracks. Extracted, its first-stage output and mirror nodes
+   carried 116 fF and 137 fF, and its delay at tt rose from 152 ns to 707 ns.
+   Fix: the comparator is drawn compact with spaced tracks, which brings
+   those nodes to 23 to 34 fF and the delay to 237 to 247 ns, about one
+   clock. The delay is a fixed offset that the production trim removes.
+
+Ramp release kicking the reference
+   On the same first cut, core_linearity read 0.66 LSB of INL and the ramp
+   started about two clocks late. Cause: the ramp_reset track coupled 19 fF
+   into the follower output, which raised vbp by about 30 mV at every ramp
+   release. Fix: the follower and its load resistor are placed in their own
+   block, on a channel that carries bias lines only. INL at tt is then
+   0.009 LSB.
+
+Ramp wiring with a cascode in every unit
+   With each mirror unit carrying its own cascode, the ramp net ran over
+   1.5 mm of wire and the ramp node reached 1.224 pF, 17% high and beyond the
+   trim range at the wcs corner. Fix: the cascodes are grouped by leg in four
+   rows at the foot of the array, inside its n-tap ring, and the ramp tracks
+   run on Metal4.
+
+Bent load resistor
+   Magic extracted the follower's bent rhigh load as l = 2.13 mm and
+   w = -2.31 um. Fix: the load is drawn as 30 straight segments joined in
+   Metal1. Its value is 1.8% below the schematic's bent resistor, so the
+   follower draws 1.8% more current.
+
+Extracted core slow to simulate
+   Magic's netlist of the drawn core holds every mirror unit and dummy as its
+   own device (785 devices), and core_linearity, with eight cores in one deck,
+   took about 18 CPU minutes at tt. Fix: scripts/merge_parallel.py writes each
+   group of parallel devices once with m and drops shorted dummies (127
+   devices left), and the configurations simulate that netlist. The bench
+   then takes 7.6 CPU minutes, and its figures move by less than 0.001 LSB.
+
+Linearity bench too slow at ss_cold
+   Even merged, core_linearity took 15 CPU minutes on the extracted core at
+   ss_cold, because its transient was held to 20 ns steps. Fix: the largest
+   step is 100 ns, and the edges are still found by interpolation between
+   the finer steps that the simulator takes around them. At tt the INL moved
+   from 0.0096 to 0.0108 LSB and the delay spread from -0.041 to -0.043 clock,
+   and the run took 4.1 CPU minutes instead of 7.6.
+
+Ramp gain high on the drawn core
+   With the extracted core the untrimmed gain at tt was +3.5% and the code at
+   2.2 V read 6 LSB high, outside the 3 LSB of conversion_typical. Cause: the
+   drawn wiring of the ramp node adds more capacitance than the 20 fF that the
+   schematic estimated. Fix: the ramp capacitor's side goes from 25.79 um to
+   25.31 um, in the schematic and the layout together. The gain at tt is then
+   within 0.1%, and the codes at 1.0, 1.6 and 2.2 V read 1, 1 and 2 LSB high.
+
+First conversion late on the drawn core
+   With the extracted ramp core, the startup bench read the first conversion
+   20 us after pd falls 1.42 LSB high at tt and 4.00 LSB high at ff_hot, where
+   the schematic core had read -0.12 LSB. Attempt 1: the follower's load was
+   halved (16 segments instead of 30), which doubles the current that slews
+   the gate line. The error fell to +0.81 LSB at tt and +3.91 LSB at ff_hot,
+   so the gate line was not the cause. A probe of the bias lines at the first
+   ramp release then showed the 5 nA line vbn 9 mV from its settled level, and
+   a run with the 266 fF of drawn wiring on vbn removed from the extracted
+   netlist read -0.59 LSB at ff_hot. Cause: vbn is parked at vss in
+   power-down and recharged by 5 nA alone, so its wiring slows the comparator
+   and cascode bias lines that hang from it. Not fixed yet, and open in
+   signoff/pending. The fix is a shorter vbn track in the layout or a faster
+   start of that line.
+

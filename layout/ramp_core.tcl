@@ -18,7 +18,7 @@ set size(wide_n)      {0.3 0.13}
 set size(small_n)     {0.15 0.13}
 set size(reset)       {1.5 0.45}
 set size(ramp_cap)    25.31
-set size(load_res)    {0.5 35 30}
+set size(load_res)    {0.5 35 16}
 
 set output build/layout/ramp_core.gds
 if {[info exists env(RAMP_CORE_GDS)]} {set output $env(RAMP_CORE_GDS)}

@@ -15,33 +15,43 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-All figures are schematic figures (no layout is drawn yet) from the sign-off run of 2026-12-20 (`signoff run signoff/ramp_adc.toml`), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below); every analog block is on transistors.
+The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup and reference loop rows come from `signoff sim signoff/ramp_adc.toml startup reference_loop --corner tt,ss_cold,ff_hot` on the same day, after the follower's load was halved. "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below).
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Code error at 1.0, 1.6, 2.2 V, before trim and calibration | ±3 LSB | -0.14, -0.43, -0.71 LSB | tt |
-| Code error before trim | ±16% | -11.1% to +10.6%; 2.2 V clips at 127 at ss_cold (open) | all corners |
-| Conversion time, start to done | 40 us | 35.7 us at 2.2 V; ss_cold 2.2 V not reported (open) | all corners |
-| Supply current while converting | 6 uA | analog and VRECT 1.43 uA, output buffers 0.05 uA, logic switching not simulated (open) | tt |
-| Power-down current, clock running | 200 nA | 623 nA, of which logic leakage 612 nA, clock gate 0.2 nA (open) | ff_hot, 2.2 V |
-| Full-scale error after trim | ±2% | -0.76%, -0.18%, -0.38% (trim 16, 25, 6) | tt, ss_cold, ff_hot |
-| Offset after calibration | ±1 LSB | +0.63, +0.26, +0.20 LSB | tt, ss_cold, ff_hot |
-| Full-scale error before trim (stretch) | ±5% | -0.4%, +9.1%, -9.9% | tt, ss_cold, ff_hot |
-| Offset before calibration, against -2 LSB | (printed) | +0.49, +0.76, +0.19 LSB | tt, ss_cold, ff_hot |
-| First conversion 20 us after power-down | ±1 LSB | -0.10, -0.06, -0.12 LSB | tt, ss_cold, ff_hot, 1.6 V |
-| Reference follower loop phase margin | 45 deg | 83, 82, 85 deg | tt, ss_cold, ff_hot |
-| Trim span, code 0 to 31 | 30% | 31.0% | all corners |
-| Largest and smallest trim step, 20 mismatch samples | 1.5%, 0.5% | 1.31%, 0.72% | tt |
-| Comparator offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.04 mV | tt |
-| Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot |
-| Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V |
-| INL, DNL, model agreement, logic bench and flow | | not built yet (open) | |
+| Figure | Limit | Result | Where | Netlist |
+|---|---|---|---|---|
+| Code error at 1.0, 1.6, 2.2 V, before trim and calibration | ±3 LSB | +1, +1, +2 LSB | tt | extracted |
+| Code error before trim | ±16% | +1.3% to +2.3%, +11.7% to +14.0%, -9.3% to -8.8% | tt, ss_cold, ff_hot, 1.0 to 2.2 V | extracted |
+| Conversion time, start to done | 40 us | 35.7, 38.5, 32.7 us at 2.2 V | tt, ss_cold, ff_hot | extracted |
+| Supply current while converting | 6 uA | analog blocks and VRECT 1.44 to 1.46 uA before the follower load was halved (about 0.2 uA more after), output buffers 0.05 uA, logic switching not simulated (open) | tt | extracted |
+| Power-down current, clock running | 200 nA | 42.4 nA, of which the always-on cells 31.6 nA, the gated logic 0.016 nA, the analog blocks 10.7 nA | ff_hot, 2.2 V | schematic |
+| Full-scale error after trim | ±2% | +0.03%, +0.04%, -0.01% | tt, ss_cold, ff_hot | extracted |
+| Offset after calibration | ±1 LSB | -0.20, +0.37, -0.14 LSB | tt, ss_cold, ff_hot | extracted |
+| Trimmed code at 2.2 V below 127 (project row) | 4 LSB | 14.0, 13.7, 14.7 LSB | tt, ss_cold, ff_hot | extracted |
+| Full-scale error before trim (stretch) | ±5% | +0.02%, +9.1%, -9.2% | tt, ss_cold, ff_hot | extracted |
+| Offset before calibration, against -14 LSB | (printed) | +1.30, +1.52, +1.16 LSB | tt, ss_cold, ff_hot | extracted |
+| First conversion 20 us after power-down | ±1 LSB | +0.81, +0.03, +3.91 LSB (open at ff_hot) | tt, ss_cold, ff_hot, 1.6 V | extracted |
+| Reference follower loop phase margin | 45 deg | 83.5 to 86.0 deg | tt, ss_cold, ff_hot | schematic |
+| Ramp and comparator INL | 0.75 LSB | 0.010, 0.042, 0.018 LSB | tt, ss_cold, ff_hot | extracted |
+| Comparator delay at 53 mV less at 0.30 V (project row) | ±0.15 clock | -0.040, +0.006, -0.059 clock | tt, ss_cold, ff_hot | extracted |
+| Trim span, code 0 to 31 | 30% | 31.0% | all corners | schematic |
+| Largest and smallest trim step, 20 mismatch samples | 1.5%, 0.5% | 1.31%, 0.72% | tt | schematic |
+| Comparator offset sigma, 30 mismatch samples (stretch) | 3 mV | 1.27, 1.27, 1.25 mV | tt, ss_cold, ff_hot | schematic |
+| Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot | schematic |
+| Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V | schematic |
+| Ramp core area | | 53,324 um2 | | layout |
+| INL, DNL, model agreement, logic bench and flow | | not built yet (open) | | |
 
-Every open item is listed with its reason in signoff/pending.
+Every open item is listed with its reason in signoff/pending. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 62 s of CPU (ngspice with the logic in Icarus, measured with /usr/bin/time on the convert deck). The whole `signoff run` took 5 min 26 s of wall time and 42 CPU minutes on 8 cores, well inside the 30 minutes aimed at for CI.
+One tt conversion at 1.6 V takes 80 s of CPU with the extracted core (measured with /usr/bin/time on `signoff sim signoff/ramp_adc.toml convert --corner tt --at vrect=1.6`). The sign-off run of signoff/ramp_core.toml took 15 min 16 s of wall time (34 CPU minutes), and that of signoff/ramp_adc.toml 30 min 7 s (94 CPU minutes), the two run side by side with 3 and 4 cores. The linearity bench has since been run with a coarser largest step, which halves its time (doc/failures.rst).
 
-The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The power-down bench, where the logic holds still, runs the transistor netlist.
+The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The power-down bench, where the logic holds still, runs the transistor netlist with the header, clamps and always-on cells of circuit/logic_power.spice.
+
+## Layout
+
+The ramp core is drawn by layout/ramp_core.tcl from the kit's device generators in Magic and takes 53,324 um2 (253.5 um by 210.4 um, with its tap ring). Its mirror units form one common-centroid array of 13 by 21 with a ring of dummies, and every trim leg lies symmetric about the centre. The cascodes are grouped by leg in four rows at the foot of the array, so the ramp net stays short. The comparator's input pair is a cross-coupled quad with dummies, and the reset switch sits at the ramp capacitor's top plate. The follower and its load resistor have a block of their own, away from the ramp_reset track. The core is clean in the kit's DRC and matches its schematic in LVS.
+
+![ramp core layout](doc/ramp_core_layout.png)
 
 ## Use
 
@@ -49,13 +59,15 @@ The kit is expected under `$PDK_ROOT` (default /opt/pdk). One conversion at typi
 
     make convert VRECT=1.6
 
-The tests (trim rule, logic bench in Icarus on the RTL and on the synthesised netlist):
+The tests (trim rule, logic testbench in Icarus on the RTL and on the synthesised netlist, netlist scripts):
 
     make test
 
+`make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, with ngspice, Yosys and Icarus Verilog. `make signoff` (or `signoff run signoff/ramp_adc.toml`) runs every bench at the three corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
+The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilog, Magic and KLayout. `make signoff` runs `signoff run` on both configurations. signoff/ramp_core.toml (kind analog) holds the drawn ramp core to DRC, LVS and its linearity row on the extracted netlist. signoff/ramp_adc.toml (kind models) runs every bench of the converter at the three corners, with the extracted ramp core in place of its schematic, and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
 ## Ports
 
@@ -83,9 +95,10 @@ In power-down the gated rail is off and only six kit cells stay on vdd_logic: th
 | circuit/ | one block a file: divider, sampler, ramp_source, bias, integrator, comparator, ramp_core, logic_power, ramp_adc |
 | rtl/adc_ctrl.sv | conversion control on the gated rail |
 | rtl/logic_always_on.sv | the always-on kit cells of circuit/logic_power.spice, for Icarus |
-| scripts/ | Yosys script and the writer of the logic's SPICE subcircuit |
+| layout/ | the ramp core's Magic script, the rhigh layer fix for its GDS, and the script that draws doc/ramp_core_layout.png from the GDS |
+| scripts/ | Yosys script, the writer of the logic's SPICE subcircuit, the merger of parallel extracted devices, and the crossing runs |
 | bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim command bench |
 | model/calibration.py | production trim rule |
 | tests/ | pytest tests and the Icarus testbench of adc_ctrl |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossing corners, and the layout plot (generated by layout/ramp_core_png.py) |
