@@ -5,7 +5,7 @@ ramp_adc one conversion at {vrect}
 .csparam level={vrect} supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
-.option method=gear klu
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ ramp_adc first conversion 20 us after power-down against a settled one at {vrect
 .csparam supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
-.option method=gear klu
+.option method=trap klu
 
 .control
 set num_threads=1

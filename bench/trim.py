@@ -40,7 +40,7 @@ DECK = """\
 .csparam conversions={conversions}
 .include {top}
 .include {root}/bench/fixture.spice
-.option method=gear klu
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ ramp_adc gain and offset at trim 16 from conversions at 0.4 V and 2.05 V
 .csparam low=0.4 high=2.05 supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
-.option method=gear klu
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -56,6 +56,16 @@ Power-down leakage of the logic
    vdd_logic. The powerdown bench reads 42.6 nA at ff_hot, of which the
    always-on cells draw 31.6 nA and the off header 0.016 nA.
 
+Time reversal in the co-simulation
+   With the drawn ramp core, the conversion at 2.2 V and tt stopped with
+   "time reversal in Icarus Shim VPI" at the comparator's edge: ngspice
+   rejected a time step after the logic in Icarus had already advanced past
+   it. A 10 ns delay in the input bridges, a largest step of 100 ns, and
+   trtol=20 each still gave the error, and bridge thresholds at 40% and 60%
+   of the supply left the logic inputs unknown. Fix: the whole-converter
+   decks integrate with the trapezoidal rule, which gave the same code and
+   no reversal.
+
 Comparator output at mid-rail in idle
    With the ramp in reset and the hold cleared, both comparator inputs sit at
    vss. The balanced preamplifier left cmp near mid-rail at the synchroniser's

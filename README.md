@@ -15,14 +15,14 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup and reference loop rows come from `signoff sim signoff/ramp_adc.toml startup reference_loop --corner tt,ss_cold,ff_hot` on the same day, after the follower's load was halved. "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below).
+The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below).
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
 | Code error at 1.0, 1.6, 2.2 V, before trim and calibration | ±3 LSB | +1, +1, +2 LSB | tt | extracted |
 | Code error before trim | ±16% | +1.3% to +2.3%, +11.7% to +14.0%, -9.3% to -8.8% | tt, ss_cold, ff_hot, 1.0 to 2.2 V | extracted |
 | Conversion time, start to done | 40 us | 35.7, 38.5, 32.7 us at 2.2 V | tt, ss_cold, ff_hot | extracted |
-| Supply current while converting | 6 uA | analog blocks and VRECT 1.44 to 1.46 uA before the follower load was halved (about 0.2 uA more after), output buffers 0.05 uA, logic switching not simulated (open) | tt | extracted |
+| Supply current while converting | 6 uA | analog blocks and VRECT 1.63 to 1.65 uA, output buffers 0.05 uA, logic switching not simulated (open) | tt | extracted |
 | Power-down current, clock running | 200 nA | 42.4 nA, of which the always-on cells 31.6 nA, the gated logic 0.016 nA, the analog blocks 10.7 nA | ff_hot, 2.2 V | schematic |
 | Full-scale error after trim | ±2% | +0.03%, +0.04%, -0.01% | tt, ss_cold, ff_hot | extracted |
 | Offset after calibration | ±1 LSB | -0.20, +0.37, -0.14 LSB | tt, ss_cold, ff_hot | extracted |
