@@ -43,7 +43,7 @@ $(GDS): layout/ramp_core.tcl layout/rhigh_marks.py
 	$(PYTHON) layout/rhigh_marks.py $@
 
 # the extracted core with its parallel units merged, which the benches simulate
-$(EXTRACTED): $(GDS) circuit/ramp_core.spice scripts/merge_parallel.py
+$(EXTRACTED): $(GDS) $(addprefix circuit/,ramp_core.spice ramp_source.spice bias.spice integrator.spice comparator.spice) scripts/merge_parallel.py
 	signoff extract -D merged= signoff/ramp_core.toml ramp_core --to build/extracted/magic
 	$(PYTHON) scripts/merge_parallel.py build/extracted/magic/ramp_core.spice $@
 
