@@ -26,8 +26,18 @@ build/adc_ctrl/adc_ctrl.v: rtl/adc_ctrl.sv scripts/synth.ys
 $(LOGIC): build/adc_ctrl/adc_ctrl.v scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) $@
 
-$(COSIM): bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v rtl/logic_always_on.sv
-	iverilog -g2012 -gno-specify -o $@ $^ $(VERILOG_MODELS)
+# the co-simulation runs the logic at a resolution of 1 ns. the Icarus shim of
+# d_cosim reports a time reversal when ngspice settles on a time more than one
+# logic tick before the time that the logic has reached; at a comparator edge
+# ngspice can settle a fraction of a nanosecond back, which a 1 ns tick (0.004
+# LSB) absorbs and a 10 ps tick reports as an error. the sources are copied into
+# one file with every timescale set to 1 ns / 1 ns.
+build/adc_ctrl/cosim.v: bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v rtl/logic_always_on.sv $(VERILOG_MODELS)
+	sed 's|^`timescale .*|`timescale 1ns / 1ns|' $^ > $@
+	! grep '^`timescale' $@ | grep -v '^`timescale 1ns / 1ns$$'
+
+$(COSIM): build/adc_ctrl/cosim.v
+	iverilog -g2012 -gno-specify -Wtimescale -o $@ $^
 
 # ramp core layout
 GDS       := build/layout/ramp_core.gds

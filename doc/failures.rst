@@ -66,6 +66,16 @@ Time reversal in the co-simulation
    decks integrate with the trapezoidal rule, which gave the same code and
    no reversal.
 
+   With a device added to the bias block the startup bench stopped with the
+   same message at the comparator's edge, under trapezoidal integration too,
+   so the rule was only a cure for that one netlist. Cause: ngspice can
+   settle on a time up to a fraction of a nanosecond before a step that the
+   logic has already run to, and the shim reports every difference above one
+   tick of the logic, which was 10 ps with the kit cells' timescale. Fix: the
+   co-simulation build sets every timescale to 1 ns / 1 ns, so the logic runs
+   at 1 ns steps (0.004 LSB) and a smaller difference counts as alignment. The
+   run that had stopped then ended with the same code to 0.005 LSB.
+
 Comparator output at mid-rail in idle
    With the ramp in reset and the hold cleared, both comparator inputs sit at
    vss. The balanced preamplifier left cmp near mid-rail at the synchroniser's
@@ -230,15 +240,37 @@ Ramp gain high on the drawn core
 First conversion late on the drawn core
    With the extracted ramp core, the startup bench read the first conversion
    20 us after pd falls 1.42 LSB high at tt and 4.00 LSB high at ff_hot, where
-   the schematic core had read -0.12 LSB. Attempt 1: the follower's load was
-   halved (16 segments instead of 30), which doubles the current that slews
-   the gate line. The error fell to +0.81 LSB at tt and +3.91 LSB at ff_hot,
-   so the gate line was not the cause. A probe of the bias lines at the first
-   ramp release then showed the 5 nA line vbn 9 mV from its settled level, and
-   a run with the 266 fF of drawn wiring on vbn removed from the extracted
-   netlist read -0.59 LSB at ff_hot. Cause: vbn is parked at vss in
-   power-down and recharged by 5 nA alone, so its wiring slows the comparator
-   and cascode bias lines that hang from it. Not fixed yet, and open in
-   signoff/pending. The fix is a shorter vbn track in the layout or a faster
-   start of that line.
+   the schematic core had read -0.12 LSB. The row is still missed after three
+   attempts, all at ff_hot with the extracted core.
+
+   Attempt 1 halved the follower's load (16 segments instead of 30), which
+   doubles the current that slews the gate line. The error fell to +0.81 LSB
+   at tt and +3.91 LSB at ff_hot, so the gate line was not the cause. A run
+   with the 292 fF of drawn wiring on the 5 nA line vbn removed from the
+   extracted netlist read -0.59 LSB.
+
+   Attempt 2 added a 4 um by 4 um PMOS gate from the bias block's pdn to vbn,
+   to kick the line up when pd falls, in the schematic and by hand in the
+   extracted netlist. It read +3.15 LSB (+3.45 LSB with 3 um by 3 um). A probe
+   then showed vbn 9 mV above its settled level at the first ramp release,
+   not below it, so vbn does not charge too slowly.
+
+   Attempt 3 gave the cascode gate line vcp four times its current (sink m=8,
+   40 nA) in the same way. It read +3.69 LSB (+4.14 LSB with m=4), so vcp's
+   own drive is not the limit either.
+
+   What the probes show: at the first release vcp is still 38 mV below its
+   settled 0.73 V and rising by about 2 mV/us, and the ramp is 6% slow from
+   its first microsecond. The drain of trim leg 4 (16 units) sits 63 mV low
+   and its cascode runs 41 mV below the main leg's gate-source voltage. The
+   mirror drains collapse in power-down, because the cascodes stay on while
+   the mirrors are off, and after pd falls each drain recharges from its own
+   units' current alone. The reference leg recharges at the same rate as the
+   main leg, so the follower loop makes up their share, but the drawn trim
+   legs carry more wiring per unit than the reference leg, and what charges
+   them is missing from the ramp. The schematic, with the same load per unit
+   in every leg, reads -0.14 LSB. Open in signoff/pending with +3.91 LSB at
+   ff_hot. The next step is to keep the mirror drains up in power-down (the
+   cascodes off with the mirrors) or to give every leg the same wiring per
+   unit as the reference leg.
 

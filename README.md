@@ -45,7 +45,7 @@ Every open item is listed with its reason in signoff/pending. The block benches 
 
 One tt conversion at 1.6 V takes 80 s of CPU with the extracted core (measured with /usr/bin/time on `signoff sim signoff/ramp_adc.toml convert --corner tt --at vrect=1.6`). The sign-off run of signoff/ramp_core.toml took 15 min 16 s of wall time (34 CPU minutes), and that of signoff/ramp_adc.toml 30 min 7 s (94 CPU minutes), the two run side by side with 3 and 4 cores. The linearity bench has since been run with a coarser largest step, which halves its time (doc/failures.rst).
 
-The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The power-down bench, where the logic holds still, runs the transistor netlist with the header, clamps and always-on cells of circuit/logic_power.spice.
+The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the transistor netlist with the header, clamps and always-on cells of circuit/logic_power.spice.
 
 ## Layout
 
