@@ -274,3 +274,29 @@ First conversion late on the drawn core
    cascodes off with the mirrors) or to give every leg the same wiring per
    unit as the reference leg.
 
+
+Error model
+-----------
+
+Core runs too slow at ss_cold
+   The first cut of the model bench ran the extracted ramp core at eight held
+   levels in one deck, as core_linearity does, and it was stopped after 10.7
+   CPU minutes at ss_cold without finishing. The same core alone at a held
+   0.30 V ran in 3.3 CPU seconds (504 time points). The cause of the slowdown
+   in the shared deck was not looked into. Fix: the model runs one deck for
+   each level, ending a few clocks after the designed crossing, and the whole
+   model bench takes 1.0 to 1.5 CPU minutes at each corner. core_linearity
+   still shares one deck among its eight levels.
+
+Planted fault that did not bend the transfer
+   The fault that must move the model's INL was first sought among slips of
+   one device. A second-stage NMOS of 0.2 um instead of 2 um, an input pair
+   ten times longer or ten times wider, and a mirror load 0.5 um wide each
+   changed the comparator delay by less than 0.25 clock between held levels
+   of 0.13 and 0.29 V at ss_cold, which is mostly gain and far from the INL
+   limit. A sampling switch driven from sample without the doubler gave a
+   sampler error of -0.16 to -0.66 LSB over 1.0 to 2.2 V at ss_cold, 0.21 LSB
+   from its straight line, and a model INL of 0.003 LSB at tt. A mirror load
+   of 0.15 um by 4 um reached 0.71 LSB at ss_cold. The planted fault draws the
+   mirror load 0.15 um by 5 um, which the model reads at 1.13 LSB at tt and
+   2.90 LSB at ss_cold.
