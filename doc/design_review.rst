@@ -58,9 +58,10 @@ named, from the run given.
        -0.12 LSB for startup and 83, 82 and 85 degrees of margin at tt,
        ss_cold and ff_hot (schematic). With the extracted ramp core the
        startup row reads +0.81, +0.03 and +3.91 LSB, and is open at ff_hot
-       because the mirror drains, which collapse in power-down, recharge
-       from their own units and the drawn trim legs carry more wiring per
-       unit than the reference leg (design failures, Ramp core layout).
+       because at wake the cascode gate line is pulled down, the mirror
+       drains recharge from their own units, and the drawn trim legs carry
+       more wiring per unit than the reference leg (design failures, Ramp
+       core layout).
    * - R4 Power-down current over 200 nA
      - A clock gate cell and flip-flops on the running clock, decap fill and
        subthreshold leakage at 70 C exceed the limit.

@@ -259,18 +259,19 @@ First conversion late on the drawn core
    40 nA) in the same way. It read +3.69 LSB (+4.14 LSB with m=4), so vcp's
    own drive is not the limit either.
 
-   What the probes show: at the first release vcp is still 38 mV below its
-   settled 0.73 V and rising by about 2 mV/us, and the ramp is 6% slow from
-   its first microsecond. The drain of trim leg 4 (16 units) sits 63 mV low
-   and its cascode runs 41 mV below the main leg's gate-source voltage. The
-   mirror drains collapse in power-down, because the cascodes stay on while
-   the mirrors are off, and after pd falls each drain recharges from its own
-   units' current alone. The reference leg recharges at the same rate as the
-   main leg, so the follower loop makes up their share, but the drawn trim
-   legs carry more wiring per unit than the reference leg, and what charges
-   them is missing from the ramp. The schematic, with the same load per unit
-   in every leg, reads -0.14 LSB. Open in signoff/pending with +3.91 LSB at
-   ff_hot. The next step is to keep the mirror drains up in power-down (the
-   cascodes off with the mirrors) or to give every leg the same wiring per
-   unit as the reference leg.
+   What the probes show: when pd falls the reference loop swings the gate
+   line vbp down to 1.10 V at 2 us (1.25 V settled), so vbn overshoots to
+   0.31 V (0.075 V settled) and its sink pulls vcp down to 0.39 V at 4 us. The
+   mirror drains follow vcp down and then recharge from their own units'
+   current alone. At the first release vcp is still 38 mV below its settled
+   0.73 V and rising by about 2 mV/us, and the ramp is 6% slow from its first
+   microsecond. The drain of trim leg 4 (16 units) sits 63 mV low and its
+   cascode runs 41 mV below the main leg's gate-source voltage. The
+   reference leg recharges at the same rate as the main leg, so the follower
+   loop makes up their share, but the drawn trim legs carry more wiring per
+   unit than the reference leg, and what charges them is missing from the
+   ramp. The schematic, with the same load per unit in every leg, reads
+   -0.14 LSB. Open in signoff/pending with +3.91 LSB at ff_hot. The next step
+   is a wake-up that does not pull vcp down (the vbn overshoot), or the same
+   wiring per unit in every leg as in the reference leg.
 
