@@ -12,7 +12,7 @@ LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic gds layout convert test signoff crossings clean
+.PHONY: all logic logic-bench gds layout convert test signoff crossings clean
 
 all: logic layout
 
@@ -68,6 +68,13 @@ convert: logic layout
 
 test: logic
 	$(PYTHON) -m pytest -q tests
+
+# sequence bench and reset test of adc_ctrl in Icarus, on the RTL and on a gate
+# netlist; the routed netlist of the flow is build/flow/adc_ctrl.v
+GATE_NETLIST ?= build/adc_ctrl/adc_ctrl.v
+
+logic-bench: logic
+	$(PYTHON) bench/logic.py --netlist $(GATE_NETLIST) --out build/logic
 
 signoff: logic layout
 	signoff run signoff/ramp_core.toml

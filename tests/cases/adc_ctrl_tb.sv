@@ -4,92 +4,113 @@ module adc_ctrl_tb;
 
   localparam real PERIOD = 250.0;
   localparam int PRE_RAMP = 14;
+  localparam int LONGEST = 156;
+  localparam int CLOCK_LIMIT = 400_000;
 
-  logic clk = 1'b0, start = 1'b0, pd = 1'b0, count_mode = 1'b0, cmp = 1'b0;
-
-  wire clk_n, reset_n;
-  wire gated_divider_en, gated_sample, gated_hold_release, gated_ramp_run, gated_done;
-  wire hold_release, ramp_run;
-  wire [6:0] gated_code;
+  logic clk = 1'b0, start = 1'b0, pd = 1'b0, count_mode = 1'b0;
+  wire cmp;
   wire divider_en, sample, hold_clear, ramp_reset, done;
   wire [6:0] code;
 
-  real crossing = 1000.0;
-  int failures = 0;
+  wire model_divider_en, model_sample, model_hold_clear, model_ramp_reset, model_done;
+  wire model_known;
+  wire [6:0] model_code;
+  int model_misuse;
+
   int checks = 0;
+  int failures = 0;
+  int unknowns = 0;
 
-  logic_always_on always_on (.*);
+  adc_ctrl_harness harness (.*);
 
-  adc_ctrl dut (
-      .clk_n(clk_n),
-      .reset_n(reset_n),
+  adc_ctrl_comparator #(.PERIOD(PERIOD)) comparator (.*);
+
+  adc_ctrl_model model (
+      .clk(clk),
+      .pd(pd),
       .start(start),
       .count_mode(count_mode),
       .cmp(cmp),
-      .divider_en(gated_divider_en),
-      .sample(gated_sample),
-      .hold_release(gated_hold_release),
-      .ramp_run(gated_ramp_run),
-      .code(gated_code),
-      .done(gated_done)
+      .divider_en(model_divider_en),
+      .sample(model_sample),
+      .hold_clear(model_hold_clear),
+      .ramp_reset(model_ramp_reset),
+      .code(model_code),
+      .done(model_done),
+      .known(model_known),
+      .misuse(model_misuse)
   );
-
-  // output clamps, on in power-down
-  assign divider_en   = pd ? 1'b0 : gated_divider_en;
-  assign hold_release = pd ? 1'b0 : gated_hold_release;
-  assign ramp_run     = pd ? 1'b0 : gated_ramp_run;
-  assign sample       = pd ? 1'b0 : gated_sample;
-  assign code         = pd ? 7'd0 : gated_code;
-  assign done         = pd ? 1'b0 : gated_done;
-
-  // gated rail off in power-down
-  // Every gated flip-flop is made unknown and its reset input floats while pd
-  // is high, so the first clocks after pd falls start from an unknown state.
-  always @(posedge pd) begin
-    force dut.reset_n = 1'bx;
-    #1;
-    `include "power_loss.svh"
-  end
-
-  always @(negedge pd) release dut.reset_n;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator stand-in: rises a set number of clocks after ramp release
-  int ramps = 0;
-
-  task automatic arm_comparator(int ramp, real clocks);
-    #(clocks * PERIOD);
-    if (!ramp_reset && ramp == ramps) cmp = 1'b1;
+  // results
+  // Every failure prints exactly one FAIL line and every unknown output bit
+  // one UNKNOWN line, which bench/logic.py counts against the summary.
+  task automatic fail(string what);
+    failures++;
+    $display("FAIL %0.1f ns: %s", $realtime, what);
   endtask
 
-  always @(negedge ramp_reset) begin
-    ramps++;
-    fork
-      arm_comparator(ramps, crossing);
-    join_none
-  end
+  task automatic check(string what, bit ok);
+    checks++;
+    if (!ok) fail(what);
+  endtask
 
-  always @(posedge ramp_reset) cmp = 1'b0;
+  task automatic summary();
+    $display("summary checks=%0d failures=%0d unknown_outputs=%0d", checks, failures, unknowns);
+  endtask
+
+  // outputs against the reference model
+  task automatic compare(string name, logic actual, logic expected);
+    checks++;
+    if (actual !== expected) fail($sformatf("%s is %b, model %b", name, actual, expected));
+  endtask
+
+  task automatic compare_pins();
+    logic [11:0] pins;
+    compare("divider_en", divider_en, model_divider_en);
+    compare("sample", sample, model_sample);
+    compare("hold_clear", hold_clear, model_hold_clear);
+    compare("ramp_reset", ramp_reset, model_ramp_reset);
+    compare("done", done, model_done);
+    if (model_done === 1'b1) begin
+      checks++;
+      if (code !== model_code) fail($sformatf("code is %0d, model %0d", code, model_code));
+    end
+    pins = {divider_en, sample, hold_clear, ramp_reset, done, code};
+    for (int bit_index = 0; bit_index < 12; bit_index++)
+      if (pins[bit_index] !== 1'b0 && pins[bit_index] !== 1'b1) begin
+        unknowns++;
+        $display("UNKNOWN %0.1f ns: output bit %0d of {divider_en, sample, hold_clear, ramp_reset, done, code} is %b",
+                 $realtime, bit_index, pins[bit_index]);
+      end
+  endtask
+
+  // the model is known from the first power-down on
+  always @(clk) begin
+    #20;
+    if (model_known) compare_pins();
+  end
 
   function automatic int expected_code(real clocks, bit half);
     int value;
-    if (half) return (int'($floor(2.0 * clocks)) - 2 * PRE_RAMP) & 127;
+    if (half) begin
+      value = int'($floor(2.0 * clocks)) - 2 * PRE_RAMP;
+      return value >= 255 ? 127 : value & 127;
+    end
     value = int'($floor(clocks)) - PRE_RAMP;
     if (value < 0) return 0;
     if (value > 127) return 127;
     return value;
   endfunction
 
-  task automatic check(string what, bit ok);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s", what);
-    end
-  endtask
-
   task automatic pulse_start(real length_ns);
+    fork
+      begin
+        #(PERIOD);
+        check("done low one clock after the start edge", done === 1'b0);
+      end
+    join_none
     fork
       begin
         start = 1'b1;
@@ -97,6 +118,7 @@ module adc_ctrl_tb;
         check("done low at the start edge", done === 1'b0);
         check("sampling from the start edge", sample === 1'b1 && divider_en === 1'b1
               && hold_clear === 1'b0);
+        compare_pins();
       end
       begin
         #(length_ns);
@@ -105,25 +127,43 @@ module adc_ctrl_tb;
     join_any
   endtask
 
+  task automatic wait_done(int clocks, output bit seen);
+    seen = 1'b0;
+    fork
+      begin
+        wait (done === 1'b1);
+        seen = 1'b1;
+      end
+      repeat (clocks) @(posedge clk);
+    join_any
+    disable fork;
+  endtask
+
   task automatic finish_conversion(real clocks, bit half, real length_ns, realtime started);
     realtime taken;
-    wait (done === 1'b1);
+    bit seen;
+    wait_done(LONGEST + 4, seen);
     taken = $realtime - started;
     #1;
-    check($sformatf("code %0d for %0.2f clocks, count mode %0d, start %0.0f ns (expected %0d)",
-                    code, clocks, half, length_ns, expected_code(clocks, half)),
-          code === 7'(expected_code(clocks, half)));
-    check($sformatf("conversion of %0.2f clocks takes %0.2f clocks", clocks, taken / PERIOD),
-          taken <= 156.0 * PERIOD);
+    if (seen) begin
+      check($sformatf("code %0d for %0.2f clocks, count mode %0d, start %0.0f ns (expected %0d)",
+                      code, clocks, half, length_ns, expected_code(clocks, half)),
+            code === 7'(expected_code(clocks, half)));
+      check($sformatf("conversion of %0.2f clocks takes %0.2f clocks", clocks, taken / PERIOD),
+            taken <= LONGEST * PERIOD);
+    end else begin
+      fail($sformatf("no done within %0d clocks of the start edge for %0.2f clocks",
+                     LONGEST + 4, clocks));
+    end
     wait (start === 1'b0);
   endtask
 
-  task automatic convert(real clocks, bit half, real length_ns);
+  task automatic convert(real clocks, bit half, real length_ns, real phase_ns);
     realtime started;
-    crossing = clocks;
+    comparator.crossing = clocks;
     count_mode = half;
     @(posedge clk);
-    #40;
+    #(phase_ns);
     started = $realtime;
     pulse_start(length_ns);
     finish_conversion(clocks, half, length_ns, started);
@@ -134,13 +174,14 @@ module adc_ctrl_tb;
   // phase of that last clock, and the next done must carry its own code.
   task automatic restart(real phase);
     realtime started, duration;
-    crossing = 50.3;
+    bit seen;
+    comparator.crossing = 50.3;
     count_mode = 1'b0;
     @(posedge clk);
     #40;
     started = $realtime;
     pulse_start(PERIOD);
-    wait (done === 1'b1);
+    wait_done(LONGEST + 4, seen);
     duration = $realtime - started;
     wait (start === 1'b0);
 
@@ -149,17 +190,83 @@ module adc_ctrl_tb;
     started = $realtime;
     pulse_start(PERIOD);
     #(duration - PERIOD + phase * PERIOD - 1.0);
-    crossing = 90.6;
+    comparator.crossing = 90.6;
     started = $realtime;
     pulse_start(PERIOD);
-    @(posedge done);
+    wait_done(LONGEST + 4, seen);
     #1;
     check($sformatf("start at %0.3f of the last clock: done with code %0d, expected %0d",
                     phase, code, expected_code(90.6, 0)),
-          code === 7'(expected_code(90.6, 0)));
+          seen && code === 7'(expected_code(90.6, 0)));
     check($sformatf("start at %0.3f of the last clock converts in %0.2f clocks", phase,
-                    ($realtime - started) / PERIOD), $realtime - started <= 156.0 * PERIOD);
+                    ($realtime - started) / PERIOD), seen && $realtime - started <= LONGEST * PERIOD);
     wait (start === 1'b0);
+  endtask
+
+  // a start 1 ns after done rises
+  task automatic start_after_done(real first, real second);
+    realtime started;
+    bit seen;
+    comparator.crossing = first;
+    count_mode = 1'b0;
+    @(posedge clk);
+    #40;
+    pulse_start(PERIOD);
+    wait_done(LONGEST + 4, seen);
+    #1;
+    check($sformatf("code %0d before a start 1 ns after done, expected %0d", code,
+                    expected_code(first, 0)), seen && code === 7'(expected_code(first, 0)));
+    wait (start === 1'b0);
+    comparator.crossing = second;
+    started = $realtime;
+    pulse_start(PERIOD);
+    finish_conversion(second, 0, PERIOD, started);
+  endtask
+
+  // power-down, then a start exactly two clocks after pd falls
+  // pd falls phase_ns after a rising clock edge. Just after a falling edge
+  // the reset synchroniser releases latest, 1 ns before the start.
+  task automatic wake_and_start(real phase_ns, real clocks);
+    realtime started;
+    @(posedge clk);
+    #30;
+    pd = 1'b1;
+    #(3.0 * PERIOD);
+    check("outputs clamped in power-down",
+          {divider_en, sample, hold_clear, ramp_reset, code, done} === 12'b001100000000);
+    @(posedge clk);
+    #(phase_ns);
+    pd = 1'b0;
+    #(2.0 * PERIOD);
+    comparator.crossing = clocks;
+    count_mode = 1'b0;
+    started = $realtime;
+    pulse_start(PERIOD);
+    finish_conversion(clocks, 0, PERIOD, started);
+  endtask
+
+  // count_mode is read when a conversion starts
+  task automatic mode_changed(real clocks, bit half);
+    realtime started;
+    comparator.crossing = clocks;
+    count_mode = half;
+    @(posedge clk);
+    #40;
+    started = $realtime;
+    pulse_start(PERIOD);
+    #(20.0 * PERIOD);
+    count_mode = !half;
+    finish_conversion(clocks, half, PERIOD, started);
+    count_mode = 1'b0;
+  endtask
+
+  // chatter near the crossing: only the first edge counts
+  task automatic chatter(real clocks, bit half, real high, real low);
+    comparator.high_for = high;
+    comparator.low_for = low;
+    convert(clocks, half, PERIOD, 40.0);
+    comparator.high_for = 0.0;
+    comparator.low_for = 0.0;
   endtask
 
   realtime first_start;
@@ -179,35 +286,45 @@ module adc_ctrl_tb;
     check("outputs known before the first start",
           (^{divider_en, sample, hold_clear, ramp_reset, code, done}) !== 1'bx);
     #2;
-    crossing = 64.3;
+    comparator.crossing = 64.3;
     first_start = $realtime;
     pulse_start(PERIOD);
     finish_conversion(64.3, 0, PERIOD, first_start);
 
-    convert(64.3, 0, PERIOD);
-    convert(24.3, 0, PERIOD);
-    convert(0.5, 0, PERIOD);
-    convert(14.5, 0, PERIOD);
-    convert(141.7, 0, PERIOD);
-    convert(145.0, 0, PERIOD);
+    convert(64.3, 0, PERIOD, 40.0);
+    convert(24.3, 0, PERIOD, 40.0);
+    convert(0.5, 0, PERIOD, 40.0);
+    convert(14.5, 0, PERIOD, 40.0);
+    convert(141.7, 0, PERIOD, 40.0);
+    convert(145.0, 0, PERIOD, 40.0);
     // no comparator edge at all: the longest conversion
-    convert(1000.0, 0, PERIOD);
+    convert(1000.0, 0, PERIOD, 40.0);
 
     // a start held for 4 us stays in normal mode
-    convert(76.9, 0, 4000.0);
+    convert(76.9, 0, 4000.0, 40.0);
     // a start held until done
-    convert(54.2, 0, 30000.0);
+    convert(54.2, 0, 30000.0, 40.0);
+    // a start shorter than a clock
+    convert(47.6, 0, 20.0, 40.0);
 
-    convert(24.3, 1, PERIOD);
-    convert(24.7, 1, PERIOD);
-    convert(114.2, 1, PERIOD);
-    convert(114.6, 1, 4000.0);
+    convert(24.3, 1, PERIOD, 40.0);
+    convert(24.7, 1, PERIOD, 40.0);
+    convert(114.2, 1, PERIOD, 40.0);
+    convert(114.6, 1, 4000.0, 40.0);
+    convert(1000.0, 1, PERIOD, 40.0);
 
     restart(0.5);
     for (int step = 0; step < 8; step++) restart(0.0625 + step / 8.0);
+    start_after_done(37.4, 80.8);
+
+    mode_changed(70.3, 1'b1);
+    mode_changed(70.3, 1'b0);
+
+    chatter(60.7, 1'b0, 0.6, 1.1);
+    chatter(60.3, 1'b1, 0.4, 1.2);
 
     // power-down again in the middle of a conversion, then a clean restart
-    crossing = 70.0;
+    comparator.crossing = 70.0;
     @(posedge clk);
     #40;
     pulse_start(PERIOD);
@@ -218,17 +335,39 @@ module adc_ctrl_tb;
           {divider_en, sample, hold_clear, ramp_reset, code, done} == 12'b001100000000);
     pd = 1'b0;
     #(2.0 * PERIOD);
-    convert(33.3, 0, PERIOD);
+    convert(33.3, 0, PERIOD, 40.0);
 
-    $display("%0d passed, %0d failed", checks - failures, failures);
-    $finish;
+    wake_and_start(126.0, 40.4);
+    wake_and_start(124.0, 41.4);
+    wake_and_start(60.0, 42.4);
+    wake_and_start(200.0, 43.4);
+    wake_and_start(5.0, 44.4);
+    wake_and_start(245.0, 45.4);
+
+    // every code, at start phases spread over the clock
+    for (int value = 0; value < 144; value++)
+      convert(value + 0.05 + 0.9 * ((value * 37) % 100) / 100.0, 1'b0, PERIOD,
+              5.0 + (value * 53) % 240);
+
+    // count mode over the whole range, both halves of the clock
+    for (int step = 0; step < 264; step += 3)
+      convert(10.0 + 0.5 * step + 0.02 + 0.46 * ((step * 29) % 100) / 100.0, 1'b1, PERIOD,
+              5.0 + (step * 71) % 240);
+    convert(141.2, 1, PERIOD, 40.0);
+    convert(141.7, 1, PERIOD, 40.0);
+    convert(142.3, 1, PERIOD, 40.0);
+
+    check("the model saw no start before the counter stopped", model_misuse == 0);
+    summary();
+    $finish(0);
   end
 
+  // limit in clocks
   initial begin
-    #5_000_000;
-    $display("FAIL time-out");
-    $display("%0d passed, %0d failed", checks - failures, failures + 1);
-    $finish;
+    repeat (CLOCK_LIMIT) @(posedge clk);
+    fail($sformatf("time-out after %0d clocks", CLOCK_LIMIT));
+    summary();
+    $finish(0);
   end
 
 endmodule

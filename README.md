@@ -15,7 +15,7 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below).
+The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below). The two logic rows come from `signoff sim signoff/ramp_adc.toml logic` on 2026-12-21, which has no corner.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -39,13 +39,34 @@ The figures come from the sign-off runs of 2026-12-21 on both configurations (`s
 | Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot | schematic |
 | Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V | schematic |
 | Ramp core area | | 53,324 um2 | | layout |
-| INL, DNL, model agreement, logic bench and flow | | not built yet (open) | | |
+| Logic sequence, mismatches against the reference model | 0 | 0 | Icarus | RTL and synthesised gates |
+| Logic outputs unknown after reset and power-up | 0 | 0 | Icarus | RTL and synthesised gates |
+| INL, DNL, model agreement and flow | | not built yet (open) | | |
 
 Every open item is listed with its reason in signoff/pending. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
 One tt conversion at 1.6 V takes 80 s of CPU with the extracted core (measured with /usr/bin/time on `signoff sim signoff/ramp_adc.toml convert --corner tt --at vrect=1.6`). The sign-off run of signoff/ramp_core.toml took 15 min 16 s of wall time (34 CPU minutes), and that of signoff/ramp_adc.toml 30 min 7 s (94 CPU minutes), the two run side by side with 3 and 4 cores. The linearity bench has since been run with a coarser largest step, which halves its time (doc/failures.rst).
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the transistor netlist with the header, clamps and always-on cells of circuit/logic_power.spice.
+
+## Logic verification
+
+Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.sv and the output clamps, on the RTL and on a gate netlist. The sequence bench (tests/cases/adc_ctrl_tb.sv) drives a behavioural comparator edge at a chosen number of clocks after ramp release and compares divider_en, sample, hold_clear, ramp_reset and done with a reference model of the sequence (tests/cases/adc_ctrl_model.sv) half a clock apart, 20 ns after every clock edge and 1 ns after every start edge. The code is compared while done is high. Each conversion is also checked against floor of the crossing in clocks less 14 (in count mode, twice the crossing less 28, modulo 128), and against the 156-clock limit. The reset test (tests/cases/adc_ctrl_reset_tb.sv) counts every output bit that is x or z after pd falls, through the reset hold and while powered, with the gated flip-flops made unknown in every power-down.
+
+| Case | Bench |
+|---|---|
+| every normal code from 0 to 127 and overflow, start at spread phases of the clock | sequence |
+| count mode over its range, both halves of the clock, below 0, at the top and without an edge | sequence |
+| start of 20 ns, one clock, 4 us and held until done | sequence |
+| start at eight phases of the last clock and 1 ns after done rises | sequence |
+| start exactly two clocks after pd falls, pd at six phases of the clock | sequence |
+| count_mode changed during the ramp, chatter after the first comparator edge | sequence |
+| power-down during a conversion, then a clean restart | sequence, reset |
+| power-up at eight phases of the clock, power-down in idle, sample, reset, ramp, the last clock and with done high, a power-down shorter than the reset hold | reset |
+
+`bench/logic.py` builds and runs both benches, reads their logs and prints the totals as `failures` and `unknown_outputs`. A log line that is neither a failure, an unknown output nor the one summary line, or a summary whose counts differ from the lines above it, stops the bench with an error, as do a missing netlist and an error of iverilog or vvp. The benches need Icarus 13, the one first on the path, because Icarus 12 does not elaborate them. The gate netlist is the synthesised one (`--netlist build/adc_ctrl/adc_ctrl.v` in the logic bench of signoff/ramp_adc.toml). Without that option the bench reads the routed netlist of the flow, build/flow/adc_ctrl.v.
+
+The benches assume that pd is high when the supply comes up. The gated flip-flops are reset only through the reset synchroniser after pd falls, so with pd low from power-on they stay unknown in Icarus. That case is not covered.
 
 ## Layout
 
@@ -59,9 +80,13 @@ The kit is expected under `$PDK_ROOT` (default /opt/pdk). One conversion at typi
 
     make convert VRECT=1.6
 
-The tests (trim rule, logic testbench in Icarus on the RTL and on the synthesised netlist, netlist scripts):
+The tests (trim rule, logic benches in Icarus on the RTL and on the synthesised netlist, the reading of their logs, netlist scripts):
 
     make test
+
+The logic benches alone, printing the figures that sign-off reads:
+
+    make logic-bench
 
 `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
 
@@ -97,8 +122,8 @@ In power-down the gated rail is off and only six kit cells stay on vdd_logic: th
 | rtl/logic_always_on.sv | the always-on kit cells of circuit/logic_power.spice, for Icarus |
 | layout/ | the ramp core's Magic script, the rhigh layer fix for its GDS, and the script that draws doc/ramp_core_layout.png from the GDS |
 | scripts/ | Yosys script, the writer of the logic's SPICE subcircuit, the merger of parallel extracted devices, and the crossing runs |
-| bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim command bench |
+| bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim and logic command benches |
 | model/calibration.py | production trim rule |
-| tests/ | pytest tests and the Icarus testbench of adc_ctrl |
+| tests/ | pytest tests, the Icarus testbenches of adc_ctrl with its reference model, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, crossing corners, and the layout plot (generated by layout/ramp_core_png.py) |
