@@ -12,9 +12,9 @@ LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic gds layout convert test signoff crossings clean
+.PHONY: all logic flow gds layout convert test signoff crossings clean
 
-all: logic layout
+all: logic flow layout
 
 logic: $(LOGIC) $(COSIM)
 
@@ -38,6 +38,16 @@ build/adc_ctrl/cosim.v: bench/adc_ctrl_cosim.v build/adc_ctrl/adc_ctrl.v rtl/log
 
 $(COSIM): build/adc_ctrl/cosim.v
 	iverilog -g2012 -gno-specify -Wtimescale -o $@ $^
+
+# routed control logic, through the stock OpenROAD flow
+FLOW_OUT := build/flow
+
+flow: $(FLOW_OUT)/adc_ctrl.spice
+
+$(FLOW_OUT)/adc_ctrl.spice: rtl/adc_ctrl.sv $(wildcard flow/*) scripts/flow.sh scripts/flow_figures.py scripts/cdl_spice.py scripts/netlist_spice.py
+	bash scripts/flow.sh $(FLOW_OUT)
+
+$(FLOW_OUT)/adc_ctrl.v $(FLOW_OUT)/adc_ctrl.cdl: $(FLOW_OUT)/adc_ctrl.spice
 
 # ramp core layout
 GDS       := build/layout/ramp_core.gds
@@ -69,7 +79,7 @@ convert: logic layout
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic layout
+signoff: logic flow layout
 	signoff run signoff/ramp_core.toml
 	signoff run signoff/ramp_adc.toml
 

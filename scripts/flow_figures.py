@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Print the routed adc_ctrl's worst slacks and router violations.
+
+usage: flow_figures.py --route 5_2_route.log --corner slow=REPORT --corner fast=REPORT
+
+A corner report holds OpenSTA's `report_worst_slack -max` and `-min` lines.
+The worst setup and hold slack are taken over every corner given.
+"""
+
+import argparse
+import math
+import re
+import sys
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
+VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.M)
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_slacks(text, source):
+    found = {}
+    for kind, value in SLACK.findall(text):
+        if kind in found:
+            raise ReportError(f"{source}: two worst {kind} slacks")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ReportError(f"{source}: worst {kind} slack reads {value!r}") from None
+        if not math.isfinite(number):
+            raise ReportError(f"{source}: worst {kind} slack is {value}, so no path is timed")
+        found[kind] = number
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise ReportError(f"{source}: no worst {kind} slack")
+    return found["max"], found["min"]
+
+
+def read_violations(text, source):
+    counts = VIOLATIONS.findall(text)
+    if not counts:
+        raise ReportError(f"{source}: no violation count from the detailed router")
+    if not counts[-1].isdigit():
+        raise ReportError(f"{source}: violation count reads {counts[-1]!r}")
+    return int(counts[-1])
+
+
+def figures(route_text, corner_texts):
+    if not corner_texts:
+        raise ReportError("no corner report")
+    result = {}
+    setup, hold = [], []
+    for corner, text in corner_texts.items():
+        worst_max, worst_min = read_slacks(text, corner)
+        result[f"setup_slack_{corner}_ns"] = worst_max
+        result[f"hold_slack_{corner}_ns"] = worst_min
+        setup.append(worst_max)
+        hold.append(worst_min)
+    result["setup_slack_ns"] = min(setup)
+    result["hold_slack_ns"] = min(hold)
+    result["route_violations"] = read_violations(route_text, "route log")
+    return result
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--route", required=True)
+    parser.add_argument("--corner", action="append", default=[], metavar="NAME=REPORT")
+    args = parser.parse_args(argv)
+    try:
+        corner_texts = {}
+        for item in args.corner:
+            name, separator, path = item.partition("=")
+            if not separator or not name or name in corner_texts:
+                raise ReportError(f"corner argument {item!r} is not NAME=REPORT")
+            with open(path) as handle:
+                corner_texts[name] = handle.read()
+        with open(args.route) as handle:
+            route_text = handle.read()
+        result = figures(route_text, corner_texts)
+    except (OSError, ReportError) as error:
+        sys.stderr.write(f"flow_figures: {error}\n")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

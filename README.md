@@ -15,7 +15,7 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below).
+The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below). The flow figures come from `signoff sim signoff/ramp_adc.toml flow`, and the power-down figure from `signoff sim signoff/ramp_adc.toml powerdown --corner ff_hot` with the routed netlist of the logic, both on the same day.
 
 | Figure | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures come from the sign-off runs of 2026-12-21 on both configurations (`s
 | Code error before trim | ±16% | +1.3% to +2.3%, +11.7% to +14.0%, -9.3% to -8.8% | tt, ss_cold, ff_hot, 1.0 to 2.2 V | extracted |
 | Conversion time, start to done | 40 us | 35.7, 38.5, 32.7 us at 2.2 V | tt, ss_cold, ff_hot | extracted |
 | Supply current while converting | 6 uA | analog blocks and VRECT 1.63 to 1.65 uA, output buffers 0.05 uA, logic switching not simulated (open) | tt | extracted |
-| Power-down current, clock running | 200 nA | 42.4 nA, of which the always-on cells 31.6 nA, the gated logic 0.016 nA, the analog blocks 10.7 nA | ff_hot, 2.2 V | schematic |
+| Power-down current, clock running | 200 nA | 40.9 nA, of which the always-on cells 30.1 nA, the gated logic 0.016 nA, the analog blocks 10.7 nA, VRECT 0.09 nA | ff_hot, 2.2 V | schematic, logic routed |
 | Full-scale error after trim | ±2% | +0.03%, +0.04%, -0.01% | tt, ss_cold, ff_hot | extracted |
 | Offset after calibration | ±1 LSB | -0.20, +0.37, -0.14 LSB | tt, ss_cold, ff_hot | extracted |
 | Trimmed code at 2.2 V below 127 (project row) | 4 LSB | 14.0, 13.7, 14.7 LSB | tt, ss_cold, ff_hot | extracted |
@@ -39,13 +39,40 @@ The figures come from the sign-off runs of 2026-12-21 on both configurations (`s
 | Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot | schematic |
 | Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V | schematic |
 | Ramp core area | | 53,324 um2 | | layout |
-| INL, DNL, model agreement, logic bench and flow | | not built yet (open) | | |
+| Worst setup slack of the routed logic, 5% derate | 0 ns | +21.573 ns slow, +22.404 ns fast | slow and fast Liberty | routed |
+| Worst hold slack of the routed logic, 5% derate | 0 ns | +0.389 ns slow, +0.099 ns fast | slow and fast Liberty | routed |
+| Violations left by the router | 0 | 0 | | routed |
+| INL, DNL, model agreement and logic bench | | not built yet (open) | | |
 
 Every open item is listed with its reason in signoff/pending. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
 One tt conversion at 1.6 V takes 80 s of CPU with the extracted core (measured with /usr/bin/time on `signoff sim signoff/ramp_adc.toml convert --corner tt --at vrect=1.6`). The sign-off run of signoff/ramp_core.toml took 15 min 16 s of wall time (34 CPU minutes), and that of signoff/ramp_adc.toml 30 min 7 s (94 CPU minutes), the two run side by side with 3 and 4 cores. The linearity bench has since been run with a coarser largest step, which halves its time (doc/failures.rst).
 
-The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the transistor netlist with the header, clamps and always-on cells of circuit/logic_power.spice.
+The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice.
+
+## Control logic flow
+
+adc_ctrl is placed and routed alone by the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2), with its settings in flow/config.mk and its constraints in flow/constraint.sdc. Its supply is the gated rail. scripts/flow.sh runs the flow on two cores and repairs timing against the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty at once. It then times the routed design at each of the two corners in a session of its own, with the parasitics that the flow extracts and a 5% derate (0.95 early, 1.05 late), and prints the worst setup and hold slack over both and the router's last violation count. The same script is the flow bench of signoff/ramp_adc.toml. `make flow` writes the routed gate netlist (build/flow/adc_ctrl.v), the routed netlist from OpenROAD's write_cdl with its fill cells (build/flow/adc_ctrl.cdl), and the SPICE subcircuit that the power-down bench simulates (build/flow/adc_ctrl.spice, ports in the order of circuit/ramp_adc.spice).
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk_n | 250 ns, uncertainty 0.5 ns setup and 0.1 ns hold, driven by sg13g2_nand2_1 | the always-on clock gate. The registers use both edges, so a path from one edge to the other has 125 ns |
+| cmp, count_mode | 25 ns maximum delay, no hold check | asynchronous, each meets a synchroniser first |
+| start | a clock of its own at start_seen, 25 ns maximum delay to and from the clk_n registers, no hold check | start_seen opens the sample phase at the edge itself and is synchronised by start_meta |
+| reset_n | 0.1 to 2.0 ns after the rising edge of clk_n, driven by sg13g2_dfrbp_1 | released by the always-on synchroniser, so recovery and removal are timed |
+| outputs | 50 ns output delay, 20 fF | the analog switches and the host act on levels |
+
+The kit's fanout limit of 8 holds on the clock tree too (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells. The flow's clock tree synthesis copies the hand-placed clock_driver inverter next to each of the 21 flip-flops on clk_n and drives the copies from a tree of five sg13g2_buf_2, so the always-on clock gate drives one buffer. Three more sg13g2_inv_8 with open outputs are the tree's balancing loads.
+
+| Result | Value |
+|---|---|
+| Worst setup slack, slow and fast | +21.573 ns, +22.404 ns (both on the 25 ns bound of the clear of start_seen by reset_n) |
+| Worst hold slack, slow and fast | +0.389 ns, +0.099 ns |
+| Router violations | 0 |
+| Die, core | 94.1 um by 94.1 um, 3,320 um2 |
+| Utilisation after routing, fill excluded | 89% (65% set at the floorplan) |
+| Cells | 181, of which 22 flip-flops, 29 clock tree cells and 7 hold buffers, and 83 fill cells |
+| Run time of `make flow` | 138 s of wall time, 164 CPU seconds |
 
 ## Layout
 
@@ -63,11 +90,11 @@ The tests (trim rule, logic testbench in Icarus on the RTL and on the synthesise
 
     make test
 
-`make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
 
 ## Sign-off
 
-The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilog, Magic and KLayout. `make signoff` runs `signoff run` on both configurations. signoff/ramp_core.toml (kind analog) holds the drawn ramp core to DRC, LVS and its linearity row on the extracted netlist. signoff/ramp_adc.toml (kind models) runs every bench of the converter at the three corners, with the extracted ramp core in place of its schematic, and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
+The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilog, Magic, KLayout, and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow). `make signoff` runs `signoff run` on both configurations. signoff/ramp_core.toml (kind analog) holds the drawn ramp core to DRC, LVS and its linearity row on the extracted netlist. signoff/ramp_adc.toml (kind models) runs every bench of the converter at the three corners, with the extracted ramp core in place of its schematic, and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed, with its reason, in signoff/pending.
 
 ## Ports
 
@@ -96,7 +123,8 @@ In power-down the gated rail is off and only six kit cells stay on vdd_logic: th
 | rtl/adc_ctrl.sv | conversion control on the gated rail |
 | rtl/logic_always_on.sv | the always-on kit cells of circuit/logic_power.spice, for Icarus |
 | layout/ | the ramp core's Magic script, the rhigh layer fix for its GDS, and the script that draws doc/ramp_core_layout.png from the GDS |
-| scripts/ | Yosys script, the writer of the logic's SPICE subcircuit, the merger of parallel extracted devices, and the crossing runs |
+| flow/ | OpenROAD flow settings, constraints, tracks and the per-corner timing of adc_ctrl |
+| scripts/ | Yosys script, the writers of the logic's SPICE subcircuits from Yosys and from the routed CDL, the flow script and the reader of its reports, the merger of parallel extracted devices, and the crossing runs |
 | bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim command bench |
 | model/calibration.py | production trim rule |
 | tests/ | pytest tests and the Icarus testbench of adc_ctrl |
