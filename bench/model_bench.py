@@ -20,7 +20,7 @@ from model_blocks import (  # noqa: E402
     CLOCK_S, CORE_LEVELS_V, SAMPLER_LEVELS_V, BenchError, comparator_noise, core_curve,
     corner_settings, production_corner, production_model, sampler_curve,
 )
-from model.calibration import CalibrationError  # noqa: E402
+from model.calibration import CalibrationError, worst_production_errors  # noqa: E402
 from model.transfer import (  # noqa: E402
     Converter, ModelError, input_noise_lsb, ktc_noise_v, linearity, model_trim,
 )
@@ -49,6 +49,13 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # curves for the datasheet plots
+    grid = np.linspace(*RANGE_V, 1201)
+    np.savetxt(workdir / "transfer.csv", np.column_stack((grid, converter.fraction(grid, trim.trim))),
+               delimiter=",", header="vrect_v,fraction_lsb", comments="")
+    np.savetxt(workdir / "linearity.csv", np.column_stack((result.codes, result.dnl, result.inl)),
+               delimiter=",", header="code,dnl_lsb,inl_lsb", comments="")
+
     span = np.linspace(*RANGE_V, 121)
     held_error = sampler.held_error_lsb(span)
     delay_ns = core.delay_clk * CLOCK_S * 1e9
@@ -69,6 +76,12 @@ def main():
     print(f"inl_lsb = {result.inl_max:.4f}")
     print(f"dnl_min_lsb = {result.dnl_min:.4f}")
     print(f"dnl_max_lsb = {float(np.max(result.dnl)):.4f}")
+
+    # production rule over synthetic parts across the trim range
+    gain_error, offset_error = worst_production_errors(np.linspace(0.86, 1.14, 141),
+                                                       np.arange(-3, 3.0625, 0.125))
+    print(f"production_fs_error_worst_pct = {gain_error:.3f}")
+    print(f"production_offset_worst_lsb = {offset_error:.3f}")
     return 0
 
 

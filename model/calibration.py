@@ -102,6 +102,42 @@ def errors_after_trim(first, second, offset_code_lsb):
     return 100 * (gain - 1), intercept - offset_code_lsb
 
 
+def synthetic_part(gain, offset_lsb, trim=NOMINAL_TRIM):
+    """Fractional code of a part with a gain and offset at trim 16, at another trim.
+
+    The ramp current is (84 + trim)% of iref, so the slope and the offset beyond
+    the designed one scale by 100/(84 + trim).
+    """
+    scale = (MAIN_LEG_UNITS + NOMINAL_TRIM) / (MAIN_LEG_UNITS + trim)
+    return lambda level_v: (gain * level_v / LSB_V + offset_lsb) * scale + DESIGNED_OFFSET_LSB
+
+
+def production_errors(gain, offset_lsb):
+    """Full-scale error (%) and offset (LSB) left after production trim and calibration."""
+    untrimmed = synthetic_part(gain, offset_lsb)
+    low, high = (Reading(level, math.floor(2 * untrimmed(level)) % COUNT_MODULO)
+                 for level in PRODUCTION_LEVELS_V)
+    result = production_trim(low, high)
+    trimmed = synthetic_part(gain, offset_lsb, result.trim)
+    points = [(level, trimmed(level)) for level in PRODUCTION_LEVELS_V]
+    return errors_after_trim(*points, result.offset_code_lsb)
+
+
+def worst_production_errors(gains, offsets_lsb):
+    """Largest full-scale error and offset, by size with their sign, over synthetic parts."""
+    worst_gain = worst_offset = None
+    for gain in gains:
+        for offset in offsets_lsb:
+            gain_error, offset_error = production_errors(gain, offset)
+            if worst_gain is None or abs(gain_error) > abs(worst_gain):
+                worst_gain = gain_error
+            if worst_offset is None or abs(offset_error) > abs(worst_offset):
+                worst_offset = offset_error
+    if worst_gain is None:
+        raise CalibrationError("no synthetic parts to sweep")
+    return worst_gain, worst_offset
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--low", nargs=2, metavar=("VOLTS", "COUNT"), required=True)

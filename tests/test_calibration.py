@@ -3,7 +3,8 @@ import math
 import pytest
 
 from model.calibration import (
-    CalibrationError, Reading, errors_after_trim, production_trim,
+    CalibrationError, Reading, errors_after_trim, production_errors, production_trim,
+    worst_production_errors,
 )
 
 LSB = 0.0175
@@ -91,3 +92,42 @@ def test_errors_after_trim_sign_follows_the_slope():
     assert fs_error == pytest.approx(-2.0, abs=1e-9)
     with pytest.raises(CalibrationError):
         errors_after_trim((2.1, 118.0), (1.1, 60.0), 0)
+
+
+def test_production_errors_of_a_part_that_trims_exactly():
+    gain_error, offset_error = production_errors(0.95, 0.3)
+    assert gain_error == pytest.approx(0.0, abs=1e-9)
+    assert abs(offset_error) <= 0.42 + 0.0625
+
+
+def test_production_errors_follow_the_trim_picked():
+    gain_error, _ = production_errors(1.024, 0.55)
+    low, high = (Reading(level, math.floor(2 * (1.024 * level / LSB - 14 + 0.55)) % 128)
+                 for level in (LOW, HIGH))
+    trim = production_trim(low, high).trim
+    assert trim in (18, 19)
+    assert gain_error == pytest.approx(100 * (1.024 * 100 / (84 + trim) - 1))
+    assert gain_error < 0 if trim == 19 else gain_error > 0
+
+
+def test_worst_production_error_in_both_orders():
+    single = production_errors(1.024, 0.55)[0]
+    assert worst_production_errors([1.024, 1.0], [0.55]) == pytest.approx(
+        worst_production_errors([1.0, 1.024], [0.55]))
+    assert worst_production_errors([1.0, 1.024], [0.55])[0] == pytest.approx(single)
+
+
+def test_worst_production_error_over_the_trim_range_stays_inside_one_percent_and_a_bit():
+    gains = [0.86 + 0.002 * step for step in range(141)]
+    offsets = [-3 + 0.125 * step for step in range(49)]
+    gain_error, offset_error = worst_production_errors(gains, offsets)
+    # one trim step of 1% and the reading quantisation over 94 LSB
+    assert 0.5 < abs(gain_error) <= 1.1
+    assert abs(offset_error) <= 0.5
+
+
+def test_production_sweep_with_nothing_or_garbage_fails():
+    with pytest.raises(CalibrationError):
+        worst_production_errors([], [0.0])
+    with pytest.raises(ValueError):
+        production_errors(float("nan"), 0.0)
