@@ -12,7 +12,7 @@ LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic logic-bench flow gds layout convert test signoff crossings clean
+.PHONY: all logic logic-bench flow gds layout convert test signoff crossings plots clean
 
 all: logic flow layout
 
@@ -91,6 +91,10 @@ signoff: logic flow layout
 	signoff run signoff/ramp_adc.toml
 
 # crossing corners, once, outside CI (doc/crossings.rst)
+# datasheet plots, from a conversion and the model bench at tt
+plots: logic flow layout
+	$(PYTHON) scripts/plots.py build/plots doc
+
 crossings: logic
 	$(PYTHON) scripts/crossings.py
 

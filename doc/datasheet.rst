@@ -25,10 +25,10 @@ the sampler's error stay on scale at every corner. The host subtracts the
 offset code stored in production.
 
 The control logic runs on a rail that a thick-oxide header switches off in
-power-down. Its outputs are clamped to their idle levels there, and six
-always-on kit cells keep the clock gate, the pd inverter, a two-flop reset
-synchroniser and the two active-low outputs that reset the ramp and clear the
-hold.
+power-down. Its outputs are clamped to their idle levels there. Six kit cells
+stay on: the clock gate, the pd inverter, a two-flop reset synchroniser, and
+the two inverters that turn the logic's active-low outputs into ramp_reset and
+hold_clear.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -174,3 +174,313 @@ the converter's transfer to a quarter of an LSB.
    One conversion at VRECT 1.6 V, tt, with the extracted ramp core and the
    logic co-simulated in Icarus (scripts/plots.py). The comparator switches
    about one clock after the ramp crosses the held level.
+
+Production trim
+---------------
+
+Every part is trimmed once, at 1.2 V and 27 C, with trim[4:0] at 16 and
+count_mode high. Two conversions are taken at VRECT of 0.4 V and 2.05 V, which
+stay on scale over the whole trim range with a three-sigma comparator offset.
+Each count is in half LSBs modulo 128, and the two known levels take it back
+from the modulo. The readings give the gain g against the ideal 1/17.5 mV and
+the intercept, each reading taken as (count + 0.5)/2 LSB to remove the mean of
+the floor. Then
+
+- trim = round(100 g - 84), limited to 0 and 31, and
+- the offset code is the intercept less the designed -14 LSB, scaled by
+  100/(84 + trim), with -14 LSB added back, rounded to an eighth of an LSB.
+
+The host stores both, drives trim[4:0] with the trim code and subtracts the
+offset code from every result. The rule is model/calibration.py, which the
+trim bench and the model use too. Its command line takes the two readings and
+prints both codes, or exits non-zero with a message when a reading is missing
+or unreadable or the levels are given in the wrong order:
+
+.. code-block:: console
+
+   $ python3 -m model.calibration --low 0.4 16 --high 2.05 67
+   trim = 11
+   offset_code_lsb = -13.375
+   gain = 0.94924
+
+Over synthetic parts with gains from 0.86 to 1.14 in steps of 0.002 and
+offsets from -3 to +3 LSB in eighths, which sweep the quantisation phase of
+both readings, the rule leaves at most 0.96% of full-scale error and 0.44 LSB
+of offset (production_fs_error_worst_pct and production_offset_worst_lsb of
+the model bench). The trim step of 1% gives half of that error, the half-LSB
+readings over 94 LSB the rest.
+
+Results
+-------
+
+The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (ss,
+wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
+Unless a row says otherwise, the figures come from the sign-off run of
+2026-12-21 started at 06:23 UTC (`signoff run signoff/ramp_adc.toml` and
+`signoff run signoff/ramp_core.toml`). The logic supply, power-down, logic
+bench and flow figures come from `signoff sim` runs of the logic_supply,
+powerdown, logic and flow benches on the same day, after the clock root of
+adc_ctrl became an inv_1. "Extracted" means the drawn ramp core's
+extracted netlist with the divider and sampler as schematics and the control
+logic as its synthesised gate netlist in Icarus. "Model" figures come from the
+error model with its curves simulated at the corner on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 24 12 18
+
+   * - Figure
+     - Limit
+     - tt, ss_cold, ff_hot
+     - Source
+     - Note
+   * - Full-scale error after trim
+     - ±2%
+     - +0.04, +0.03, +0.01%
+     - extracted
+     - trim 16, 25 and 7, chosen at 1.2 V and 27 C
+   * - Offset after calibration
+     - ±1 LSB
+     - -0.20, +0.39, -0.14 LSB
+     - extracted
+     - offset code in eighths of an LSB
+   * - INL over VRECT 1.0 to 2.2 V, after trim
+     - 0.75 LSB
+     - 0.008, 0.017, 0.008 LSB
+     - model
+     -
+   * - Smallest DNL, after trim
+     - -0.5 LSB
+     - -0.0005, -0.0016, -0.0017 LSB
+     - model
+     - no missing code
+   * - Model code against transistor code at 1.1 and 2.1 V
+     - 1.5 LSB
+     - 0, 0, 0 LSB
+     - model, extracted
+     - at the model's trim
+   * - Conversion time, start to done, at 2.2 V
+     - 40 us
+     - 35.7, 38.5, 32.7 us
+     - extracted
+     -
+   * - Code error before trim and calibration, 1.0, 1.6, 2.2 V
+     - ±3 LSB
+     - +1, +1, +2 LSB (tt)
+     - extracted
+     - against floor(VRECT/17.5 mV) - 14
+   * - Code error before trim, 1.0 to 2.2 V
+     - ±16%
+     - +1.3 to +2.3, +11.7 to +14.0, -9.3 to -8.8%
+     - extracted
+     - within the trim's reach
+   * - Supply current while converting, at tt
+     - 6 uA
+     - 5.44 uA, estimate (open)
+     - extracted, routed logic
+     - analog blocks and VRECT 1.63 uA, logic 3.81 uA
+   * - Power-down current, clock running, ff_hot
+     - 200 nA
+     - 40.9 nA
+     - schematic, routed logic
+     - always-on cells 30.1 nA, gated logic 0.016 nA, analog 10.7 nA
+   * - First conversion 20 us after pd falls, 1.6 V
+     - ±1 LSB
+     - +0.83, +0.03, +3.91 LSB
+     - extracted
+     - open at ff_hot
+   * - Input-referred noise, estimate
+     - 0.25 LSB rms
+     - 0.048, 0.039, 0.053 LSB rms
+     - schematic
+     - .noise on the comparator and kT/C
+   * - Full-scale error before trim (stretch)
+     - ±5%
+     - +0.02, +9.1, -9.2%
+     - extracted
+     - missed at ss_cold and ff_hot
+   * - Offset before calibration, against -14 LSB
+     - ±4 LSB (stretch)
+     - +1.30, +1.52, +1.16 LSB
+     - extracted
+     -
+   * - Comparator offset sigma, 30 samples (stretch)
+     - 3 mV
+     - 1.27, 1.27, 1.25 mV
+     - schematic
+     - before calibration
+   * - Trim span, code 0 to 31
+     - 30%
+     - 31.0, 31.0, 31.0%
+     - schematic
+     -
+   * - Largest and smallest trim step, 20 samples
+     - 1.5%, 0.5%
+     - 1.31%, 0.72% (tt)
+     - schematic
+     -
+   * - Reference follower phase margin
+     - 45 deg
+     - 83.9, 82.7, 86.0 deg
+     - schematic
+     -
+   * - Held sample against 2/15 of VRECT
+     - ±1 LSB
+     - -0.62 to -0.53, -0.51 to -0.47, -0.80 to -0.72 LSB
+     - schematic
+     - before calibration
+   * - Trimmed code at 2.2 V below 127
+     - 4 LSB
+     - 14.0, 13.7, 14.7 LSB
+     - extracted
+     - project row
+   * - Comparator delay at 53 mV less that at 0.30 V
+     - ±0.15 clock
+     - -0.04, +0.004, -0.06 clock
+     - extracted
+     - project row
+   * - Ramp and comparator INL, drawn core
+     - 0.75 LSB
+     - 0.011, 0.039, 0.021 LSB
+     - extracted
+     - signoff/ramp_core.toml
+   * - Logic bench mismatches and unknown outputs
+     - 0
+     - 0 and 0
+     - Icarus
+     - RTL and routed netlist
+   * - Routed logic: setup and hold slack, violations
+     - 0 ns, 0 ns, 0
+     - +21.76 ns, +0.107 ns, 0
+     - routed
+     - slow and fast Liberty, 5% derate
+   * - Ramp core area
+     -
+     - 53,324 um2
+     - layout
+     - 253.5 um by 210.4 um
+
+Error budget
+------------
+
+The trim and the offset code take out what each part brings from the
+factory, so after trim only three things are left: the quantisation of the
+production rule, the drift from 1.2 V and 27 C to the supply and temperature
+of use, and noise. The tables give each item with its figure and where it
+comes from.
+
+.. list-table:: Full-scale error, limit ±2% after trim
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Figure
+     - Handled by
+   * - Ramp capacitor and mirror over the process corners
+     - +0.02, +9.1, -9.2% (untrimmed bench)
+     - trim, ±16% in 1% steps
+   * - Divider and sampler gain
+     - held error moves 0.08 LSB from 1.0 to 2.2 V at tt (0.12%)
+     - trim
+   * - Comparator delay against the held level
+     - -0.06 to +0.004 clock from 53 mV to 0.30 V (under 0.1%)
+     - trim
+   * - Trim step and half-LSB production readings
+     - up to 0.96% (model, synthetic parts)
+     - left
+   * - Drift to the corner's supply and temperature, with this part's
+       quantisation
+     - +0.04, +0.03, +0.01% (trim bench)
+     - left
+   * - Ramp and comparator nonlinearity
+     - INL 0.011 to 0.039 LSB (core_linearity)
+     - left, under 0.06%
+
+.. list-table:: Offset, limit ±1 LSB after calibration
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Figure
+     - Handled by
+   * - Designed offset
+     - -14 LSB
+     - offset code
+   * - Comparator delay, ramp release and held error at trim 16
+     - +1.16 to +1.52 LSB against -14 LSB (untrimmed bench)
+     - offset code
+   * - Comparator mismatch
+     - 1.27 mV sigma, 0.54 LSB at the hold
+     - offset code, per part
+   * - Offset code step and production readings
+     - up to 0.44 LSB (model, synthetic parts)
+     - left
+   * - Drift to the corner's supply and temperature, with this part's
+       quantisation
+     - -0.20, +0.39, -0.14 LSB (trim bench)
+     - left
+   * - Noise
+     - 0.053 LSB rms at worst (noise bench, estimate)
+     - left
+
+Supply current
+--------------
+
+The whole-converter benches run the control logic in Icarus, because ngspice
+stops with "timestep too small" on logic built from the kit's cells (design
+failures, Control logic). The analog blocks and VRECT draw 1.63 uA at tt and
+1.6 V in the convert bench. The logic's share comes from a transistor run of
+the routed adc_ctrl with its always-on cells alone (bench/logic_supply.spice),
+which runs clean over the first 8 clocks from the start edge under gear
+integration with reltol=1e-5. The logic draws 0.95 pC a clock there, 3.81 uA
+at 4 MHz, and the counter and the clock tree switch on every clock of a
+conversion, so this stands for the whole conversion. The estimate of the
+supply current at tt and 1.6 V is then 1.63 + 3.81 = 5.44 uA, against the
+limit of 6 uA. The supply_current row stays open in signoff/pending, with the
+three settings that were tried to carry a whole conversion recorded in the
+design failures.
+
+Layout
+------
+
+The ramp core (mirror array, bias, comparator, ramp capacitor and its reset
+switch) is drawn by layout/ramp_core.tcl from the kit's device generators and
+takes 53,324 um2 (253.5 um by 210.4 um). The mirror units form one
+common-centroid array of 13 by 21 with a ring of dummies, with every trim leg
+symmetric about the centre, and the comparator's input pair is a
+cross-coupled quad with dummies. The core is clean in the kit's DRC, matches
+its schematic in LVS, and its extracted netlist is what the benches simulate.
+The control logic is placed and routed by the stock OpenROAD flow (flow/,
+scripts/flow.sh) on a die of 94.1 um by 94.1 um.
+
+.. figure:: ramp_core_layout.png
+
+   The drawn ramp core (layout/ramp_core_png.py).
+
+Linearity
+---------
+
+.. figure:: transfer.png
+
+   Transfer after the production trim that the model picks at tt, before the
+   offset code is subtracted (scripts/plots.py, model bench at tt).
+
+.. figure:: linearity.png
+
+   DNL and INL over VRECT 1.0 to 2.2 V at tt (scripts/plots.py, model bench
+   at tt).
+
+Open items
+----------
+
+Two rows of the specification are not met and stand in signoff/pending with
+their figures:
+
+- supply_current has no figure from a whole transistor conversion (see Supply
+  current above).
+- startup misses at ff_hot, where the first conversion 20 us after pd falls
+  reads +3.91 LSB. When pd falls the reference loop swings the mirror's gate
+  line low, the cascode gate line is pulled down, and the mirror drains
+  recharge from their own units. The drawn trim legs carry more wiring per
+  unit than the reference leg, so the ramp is 6% slow in the first
+  conversion. The schematic core reads -0.14 LSB.

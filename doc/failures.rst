@@ -40,6 +40,42 @@ Timestep failure in the logic
    still runs it as transistors. The logic's switching current therefore has
    no transistor figure yet, which keeps the supply current row open.
 
+Supply current with the logic on transistors
+   Three settings were tried to carry the tt conversion at 1.6 V with the
+   control logic on transistors (the synthesised netlist with
+   circuit/logic_power.spice), each in its own run.
+
+   1. The whole converter with gear integration, reltol=1e-4 and a largest
+      step of 1 ns stopped with "timestep too small" at 40.03 us, at the
+      start edge, with trouble at vdd, after 13 CPU minutes.
+   2. The logic alone, driven by the co-simulated conversion (the fixture's
+      clock, start and pd, the comparator edge 26.15 us after the start
+      edge), with gear, reltol=1e-4 and a 2 ns largest step, stopped at
+      39.63 us, two clocks after the clock started, with trouble at
+      vdd_logic.
+   3. The same with reltol=1e-5, on a shorter timeline (start 1 us after pd
+      falls), ran 8 us of it clean, but the whole conversion did not end
+      within signoff's 30 minutes for one run, and a run apart had reached
+      1.75 us of 29 us after 5 minutes.
+
+   None carried the whole conversion, so the supply current is an estimate.
+   With the routed netlist the third setting stops at 3.25 us, so
+   bench/logic_supply.spice measures the charge over the first 8 clocks from
+   the start edge, which already count, and the average current over them
+   stands for the whole conversion at the same clock. See the next entry for
+   its figure.
+
+Clock root copied by the flow
+   The routed logic drew 1.92 pC a clock (7.69 uA) in bench/logic_supply.spice,
+   against 0.75 pC for the synthesised netlist over the same 8 clocks, and
+   the estimate of the supply current rose to 9.3 uA. Cause: the flow's clock
+   tree synthesis puts a copy of a clock inverter next to every sink, so the
+   hand-placed sg13g2_inv_8 clock driver became 24 of them (21 copies and
+   three balancing loads). Fix: the clock root is an sg13g2_inv_1. The routed
+   logic now draws 0.95 pC a clock (3.81 uA), and with the analog blocks'
+   1.63 uA the estimate is 5.44 uA. Setup and hold slack stay at 21.76 ns and
+   0.107 ns.
+
 Longest conversion one clock over
    With the ramp released fourteen clocks before code 0, the logic testbench
    counted 156.84 clocks from the start edge to done for a conversion with no

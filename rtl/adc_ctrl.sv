@@ -36,9 +36,10 @@ module adc_ctrl (
   logic [7:0] half_count;
 
   // clock root
-  // The always-on NAND2 that gates the raw clock with pd drives this inverter
-  // alone, and the clock tree starts after it.
-  sg13g2_inv_8 clock_driver (
+  // The flow's clock tree synthesis copies this inverter next to every
+  // flip-flop and drives the copies from its buffer tree, so it is the
+  // smallest inverter. An inv_8 here, copied 24 times, drew 1.9 pC a clock.
+  sg13g2_inv_1 clock_driver (
       .Y(clk_core),
       .A(clk_n)
   );

@@ -15,42 +15,29 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The figures come from the sign-off runs of 2026-12-21 on both configurations (`signoff run signoff/ramp_core.toml` and `signoff run signoff/ramp_adc.toml`, started at 02:11 UTC), at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). The startup, reference loop and supply current figures come from `signoff sim signoff/ramp_adc.toml` runs of the startup, reference_loop and convert benches at the three corners on the same day, after the follower's load was halved and the whole-converter decks moved to trapezoidal integration (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider, sampler and logic as schematics. In the whole-converter benches the control logic runs as its synthesised gate netlist in Icarus (see below). The flow figures come from `signoff sim signoff/ramp_adc.toml flow`, the logic rows from `signoff sim signoff/ramp_adc.toml logic` (no corner), and the power-down figure from `signoff sim signoff/ramp_adc.toml powerdown --corner ff_hot` with the routed netlist of the logic, all three on the same day. The INL, DNL and model agreement figures come from `signoff sim` runs of the model and agreement benches at the three corners, with the model's curves simulated on the extracted ramp core and the schematic sampler (doc/model.rst).
+The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 06:23 UTC (`signoff run` on both configurations). The flow, logic, power-down and logic supply figures come from `signoff sim` runs of the flow, logic, powerdown and logic_supply benches on the same day, after the clock root of adc_ctrl became an inv_1 (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
 
-| Figure | Limit | Result | Where | Netlist |
-|---|---|---|---|---|
-| Code error at 1.0, 1.6, 2.2 V, before trim and calibration | ±3 LSB | +1, +1, +2 LSB | tt | extracted |
-| Code error before trim | ±16% | +1.3% to +2.3%, +11.7% to +14.0%, -9.3% to -8.8% | tt, ss_cold, ff_hot, 1.0 to 2.2 V | extracted |
-| Conversion time, start to done | 40 us | 35.7, 38.5, 32.7 us at 2.2 V | tt, ss_cold, ff_hot | extracted |
-| Supply current while converting | 6 uA | analog blocks and VRECT 1.63 to 1.65 uA, output buffers 0.05 uA, logic switching not simulated (open) | tt | extracted |
-| Power-down current, clock running | 200 nA | 40.9 nA, of which the always-on cells 30.1 nA, the gated logic 0.016 nA, the analog blocks 10.7 nA, VRECT 0.09 nA | ff_hot, 2.2 V | schematic, logic routed |
-| Full-scale error after trim | ±2% | +0.03%, +0.04%, -0.01% | tt, ss_cold, ff_hot | extracted |
-| Offset after calibration | ±1 LSB | -0.20, +0.37, -0.14 LSB | tt, ss_cold, ff_hot | extracted |
-| Trimmed code at 2.2 V below 127 (project row) | 4 LSB | 14.0, 13.7, 14.7 LSB | tt, ss_cold, ff_hot | extracted |
-| Full-scale error before trim (stretch) | ±5% | +0.02%, +9.1%, -9.2% | tt, ss_cold, ff_hot | extracted |
-| Offset before calibration, against -14 LSB | (printed) | +1.30, +1.52, +1.16 LSB | tt, ss_cold, ff_hot | extracted |
-| First conversion 20 us after power-down | ±1 LSB | +0.81, +0.03, +3.91 LSB (open at ff_hot) | tt, ss_cold, ff_hot, 1.6 V | extracted |
-| Reference follower loop phase margin | 45 deg | 83.5 to 86.0 deg | tt, ss_cold, ff_hot | schematic |
-| Ramp and comparator INL | 0.75 LSB | 0.010, 0.042, 0.018 LSB | tt, ss_cold, ff_hot | extracted |
-| Comparator delay at 53 mV less at 0.30 V (project row) | ±0.15 clock | -0.040, +0.006, -0.059 clock | tt, ss_cold, ff_hot | extracted |
-| Trim span, code 0 to 31 | 30% | 31.0% | all corners | schematic |
-| Largest and smallest trim step, 20 mismatch samples | 1.5%, 0.5% | 1.31%, 0.72% | tt | schematic |
-| Comparator offset sigma, 30 mismatch samples (stretch) | 3 mV | 1.27, 1.27, 1.25 mV | tt, ss_cold, ff_hot | schematic |
-| Input-referred noise, .noise on the comparator plus kT/C (estimate) | 0.25 LSB | 0.048, 0.039, 0.053 LSB rms | tt, ss_cold, ff_hot | schematic |
-| Held sample against 2/15 of VRECT, before calibration | ±1 LSB | -0.80 to -0.47 LSB | all corners, 1.0 to 2.2 V | schematic |
-| Ramp core area | | 53,324 um2 | | layout |
-| Logic sequence, mismatches against the reference model | 0 | 0 | Icarus | RTL and routed gates |
-| Logic outputs unknown after reset and power-up | 0 | 0 | Icarus | RTL and routed gates |
-| Worst setup slack of the routed logic, 5% derate | 0 ns | +21.573 ns slow, +22.404 ns fast | slow and fast Liberty | routed |
-| Worst hold slack of the routed logic, 5% derate | 0 ns | +0.389 ns slow, +0.099 ns fast | slow and fast Liberty | routed |
-| Violations left by the router | 0 | 0 | | routed |
-| INL over 1.0 to 2.2 V, after the model's trim | 0.75 LSB | 0.008, 0.017, 0.008 LSB | tt, ss_cold, ff_hot | model |
-| DNL over 1.0 to 2.2 V, after the model's trim | -0.5 LSB | -0.0005, -0.0016, -0.0017 LSB | tt, ss_cold, ff_hot | model |
-| Model code against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0 LSB at every corner | tt, ss_cold, ff_hot | model and extracted |
+| Figure | Limit | tt, ss_cold, ff_hot | Source |
+|---|---|---|---|
+| Full-scale error after trim | ±2% | +0.04, +0.03, +0.01% | extracted |
+| Offset after calibration | ±1 LSB | -0.20, +0.39, -0.14 LSB | extracted |
+| INL over VRECT 1.0 to 2.2 V, after trim | 0.75 LSB | 0.008, 0.017, 0.008 LSB | model |
+| Smallest DNL, after trim | -0.5 LSB | -0.0005, -0.0016, -0.0017 LSB | model |
+| Model against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0, 0, 0 LSB | model, extracted |
+| Conversion time at 2.2 V | 40 us | 35.7, 38.5, 32.7 us | extracted |
+| Supply current while converting, tt | 6 uA | 5.44 uA estimate (open) | extracted and routed logic |
+| Power-down current, ff_hot | 200 nA | 40.9 nA | schematic, routed logic |
+| First conversion 20 us after pd falls | ±1 LSB | +0.83, +0.03, +3.91 LSB (open at ff_hot) | extracted |
+| Input-referred noise (estimate) | 0.25 LSB rms | 0.048, 0.039, 0.053 LSB rms | schematic |
+| Full-scale error before trim (stretch) | ±5% | +0.02, +9.1, -9.2% | extracted |
+| Comparator offset sigma (stretch) | 3 mV | 1.27, 1.27, 1.25 mV | schematic |
+| Logic bench mismatches, unknown outputs | 0 | 0, 0 | Icarus, RTL and routed |
+| Routed logic setup and hold slack, violations | 0 ns, 0 ns, 0 | +21.76 ns, +0.107 ns, 0 | routed |
+| Ramp core area | | 53,324 um2 | layout |
 
-Every open item is listed with its reason in signoff/pending. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
+Two rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, and its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 3.81 uA over the first 8 clocks of a conversion (bench/logic_supply.spice). The first conversion after power-down misses at ff_hot. Both are written up with their attempts in doc/failures.rst. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 80 s of CPU with the extracted core (measured with /usr/bin/time on `signoff sim signoff/ramp_adc.toml convert --corner tt --at vrect=1.6`). The sign-off run of signoff/ramp_core.toml took 15 min 16 s of wall time (34 CPU minutes), and that of signoff/ramp_adc.toml 30 min 7 s (94 CPU minutes), the two run side by side with 3 and 4 cores. The linearity bench has since been run with a coarser largest step, which halves its time (doc/failures.rst).
+One tt conversion at 1.6 V takes 80 s of CPU with the extracted core. The sign-off runs took 6 minutes (signoff/ramp_core.toml) and 27 minutes (signoff/ramp_adc.toml) of wall time side by side on 8 cores.
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice.
 
@@ -66,16 +53,16 @@ adc_ctrl is placed and routed alone by the stock OpenROAD flow (OpenROAD-flow-sc
 | reset_n | 0.1 to 2.0 ns after the rising edge of clk_n, driven by sg13g2_dfrbp_1 | released by the always-on synchroniser, so recovery and removal are timed |
 | outputs | 50 ns output delay, 20 fF | the analog switches and the host act on levels |
 
-The kit's fanout limit of 8 holds on the clock tree too (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells. The flow's clock tree synthesis copies the hand-placed clock_driver inverter next to each of the 21 flip-flops on clk_n and drives the copies from a tree of five sg13g2_buf_2, so the always-on clock gate drives one buffer. Three more sg13g2_inv_8 with open outputs are the tree's balancing loads.
+The kit's fanout limit of 8 holds on the clock tree too (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells. The flow's clock tree synthesis copies the hand-placed clock_driver inverter next to every flip-flop and drives the copies from a tree of five sg13g2_buf_2, so the clock root is the smallest inverter (doc/failures.rst).
 
 | Result | Value |
 |---|---|
-| Worst setup slack, slow and fast | +21.573 ns, +22.404 ns (both on the 25 ns bound of the clear of start_seen by reset_n) |
-| Worst hold slack, slow and fast | +0.389 ns, +0.099 ns |
+| Worst setup slack, slow and fast | +21.762 ns, +22.485 ns (both on the 25 ns bound of the clear of start_seen by reset_n) |
+| Worst hold slack, slow and fast | +0.397 ns, +0.107 ns |
 | Router violations | 0 |
 | Die, core | 94.1 um by 94.1 um, 3,320 um2 |
-| Utilisation after routing, fill excluded | 89% (65% set at the floorplan) |
-| Cells | 181, of which 22 flip-flops, 29 clock tree cells and 7 hold buffers, and 83 fill cells |
+| Utilisation after routing, fill excluded | 78% (65% set at the floorplan) |
+| Cells | 178, of which 22 flip-flops, 29 sg13g2_inv_1 at the clock root with 5 sg13g2_buf_2 above them, and 3 hold buffers, and 135 fill cells |
 | Run time of `make flow` | 138 s of wall time, 164 CPU seconds |
 
 ## Logic verification
@@ -117,7 +104,7 @@ The logic benches alone, printing the figures that sign-off reads:
 
     make logic-bench
 
-`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and draws doc/ramp_conversion.png, doc/transfer.png and doc/linearity.png (about 5 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches once at the crossing corners (doc/crossings.rst).
 
 ## Sign-off
 
@@ -138,7 +125,7 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 | code[6:0] | out | VDD levels | result, valid while done is high |
 | done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
 
-The sample phase starts at the start edge and lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (model/calibration.py) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and returns the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result.
+The sample phase starts at the start edge and lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
 
 In power-down the gated rail is off and only six kit cells stay on vdd_logic: the clock gate NAND2, the pd inverter, a two-flop reset synchroniser clocked by the gate, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
 
@@ -151,9 +138,9 @@ In power-down the gated rail is off and only six kit cells stay on vdd_logic: th
 | rtl/logic_always_on.sv | the always-on kit cells of circuit/logic_power.spice, for Icarus |
 | layout/ | the ramp core's Magic script, the rhigh layer fix for its GDS, and the script that draws doc/ramp_core_layout.png from the GDS |
 | flow/ | OpenROAD flow settings, constraints, tracks and the per-corner timing of adc_ctrl |
-| scripts/ | Yosys script, the writers of the logic's SPICE subcircuits from Yosys and from the routed CDL, the flow script and the reader of its reports, the merger of parallel extracted devices, and the crossing runs |
-| bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, and the trim, logic, model and agreement command benches |
+| scripts/ | Yosys script, the writers of the logic's SPICE subcircuits from Yosys and from the routed CDL, the flow script and the reader of its reports, the merger of parallel extracted devices, the crossing runs, and the datasheet plots |
+| bench/ | ngspice decks, the tag fixture around the IP, the top level with the logic co-simulated in Icarus, the logic's supply bench on transistors, and the trim, logic, model and agreement command benches |
 | model/ | production trim rule (calibration.py) and the error model (transfer.py, doc/model.rst) |
 | tests/ | pytest tests, the Icarus testbenches of adc_ctrl with its reference model, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossing corners, the error model, and the layout plot (generated by layout/ramp_core_png.py) |
+| doc/ | datasheet, design review, design failures, crossing corners, the error model, the layout plot (generated by layout/ramp_core_png.py) and the conversion, transfer and linearity plots (generated by scripts/plots.py) |
