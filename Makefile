@@ -90,11 +90,11 @@ signoff: logic flow layout
 	signoff run signoff/ramp_core.toml
 	signoff run signoff/ramp_adc.toml
 
-# crossing corners, once, outside CI (doc/crossings.rst)
 # datasheet plots, from a conversion and the model bench at tt
 plots: logic flow layout
 	$(PYTHON) scripts/plots.py build/plots doc
 
+# crossing corners, once, outside CI (doc/crossings.rst)
 crossings: logic
 	$(PYTHON) scripts/crossings.py
 

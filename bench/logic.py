@@ -100,7 +100,7 @@ def run_bench(bench, logic, power_loss, workdir):
                 STDCELL / "sg13g2_stdcell.v", STDCELL / "sg13g2_udp.v"]
     binary = workdir / "bench.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-I", str(workdir),
-                               "-o", str(binary), *map(str, sources)],
+                               "-I", str(CASES), "-o", str(binary), *map(str, sources)],
                               capture_output=True, text=True)
     (workdir / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:

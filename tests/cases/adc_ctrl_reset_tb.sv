@@ -11,9 +11,7 @@ module adc_ctrl_reset_tb;
   wire divider_en, sample, hold_clear, ramp_reset, done;
   wire [6:0] code;
 
-  int checks = 0;
-  int failures = 0;
-  int unknowns = 0;
+  `include "adc_ctrl_report.svh"
   bit powered = 1'b0;
 
   adc_ctrl_harness harness (.*);
@@ -21,20 +19,6 @@ module adc_ctrl_reset_tb;
   adc_ctrl_comparator #(.PERIOD(PERIOD)) comparator (.*);
 
   always #(PERIOD / 2) clk = ~clk;
-
-  task automatic fail(string what);
-    failures++;
-    $display("FAIL %0.1f ns: %s", $realtime, what);
-  endtask
-
-  task automatic check(string what, bit ok);
-    checks++;
-    if (!ok) fail(what);
-  endtask
-
-  task automatic summary();
-    $display("summary checks=%0d failures=%0d unknown_outputs=%0d", checks, failures, unknowns);
-  endtask
 
   // unknown outputs, one count for each bit
   task automatic count_unknown(string when);

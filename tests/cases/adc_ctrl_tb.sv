@@ -17,9 +17,7 @@ module adc_ctrl_tb;
   wire [6:0] model_code;
   int model_misuse;
 
-  int checks = 0;
-  int failures = 0;
-  int unknowns = 0;
+  `include "adc_ctrl_report.svh"
 
   adc_ctrl_harness harness (.*);
 
@@ -42,23 +40,6 @@ module adc_ctrl_tb;
   );
 
   always #(PERIOD / 2) clk = ~clk;
-
-  // results
-  // Every failure prints exactly one FAIL line and every unknown output bit
-  // one UNKNOWN line, which bench/logic.py counts against the summary.
-  task automatic fail(string what);
-    failures++;
-    $display("FAIL %0.1f ns: %s", $realtime, what);
-  endtask
-
-  task automatic check(string what, bit ok);
-    checks++;
-    if (!ok) fail(what);
-  endtask
-
-  task automatic summary();
-    $display("summary checks=%0d failures=%0d unknown_outputs=%0d", checks, failures, unknowns);
-  endtask
 
   // outputs against the reference model
   task automatic compare(string name, logic actual, logic expected);
