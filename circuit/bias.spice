@@ -16,15 +16,15 @@ xbcsink bcs vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd
 xbcdiode vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; the comparator's unit device
 xbcpark vbc pdn vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* cascode gate line, 10 nA
-* the replica runs the cascode device at twice the legs' density under a mirror device at 25
-* times theirs, so each mirror keeps 0.23 V to 0.36 V across it and the line moves with the
-* legs when the mirror current surges at start-up.
-xcpsink vcp vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u m=2
-xcpreplica vcp vcp cpy vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=50
-xcpdrop cpy cpy cptop vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
+* cascode gate line
+* a follower from vbp sets vcp, so the mirror drains keep their level when vbp swings at wake
+* and the line has a low impedance. a diode replica fed from vbn pulled vcp to 0.24 V in the
+* wake surge, and every drain then recharged from its own units alone.
 xcpsw cptop pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcptoppark cptop pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xcpfollow cptop vbp vcp vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; thick oxide: its vgs tracks the cascodes' vsg
+xcpsink vcp vbn cpsource vss sg13_lv_nmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; about 25 nA settles the line within 1 us
+xcpdegen cpsource pdn vss vss sg13_hv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; megohms, bounds the sink when vbn overshoots at wake
 xcppark vcp pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; cascodes rest on, mirrors off
 
 .ends bias

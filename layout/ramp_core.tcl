@@ -6,6 +6,8 @@ set size(pair)        {2 1}
 set size(pair_load)   {5 4}
 set size(stage)       {2 2}
 set size(sink)        {0.15 10}
+set size(wide_sink)   {1.2 10}
+set size(degeneration) {0.15 20}
 set size(follower)    {0.5 2}
 set size(shunt)       {1 1}
 set size(tail_switch) {2 0.5}
@@ -99,12 +101,13 @@ proc reach {y} {
 
 # one device with the lower left corner of its diffusion at (x, base); returns its right edge.
 # pins on the row's rail are strapped to it in metal1, a dummy's gate to its source. a
-# thick-oxide device stands higher, because its oxide must clear the tap strip by 0.27 um.
+# thick-oxide device stands higher, because its oxide must clear the tap strip by 0.27 um, and
+# the nmos oxide reaches further below its diffusion.
 proc device {model w l drain gate source x base {rail vdd} {drain_direction ""} {gate_direction up}} {
     global pin_direction
     set cell [device_cell $model $w $l]
     set half [dict get $cell half]
-    set lift [expr {[string match *hv* $model] ? 0.35 : 0.0}]
+    set lift [expr {$model eq "sg13_hv_nmos" ? 0.45 : [string match *hv* $model] ? 0.35 : 0.0}]
     set origin_x [q [expr {$x + $half}]]
     set origin_y [q [expr {$base + $lift - [dict get $cell pad_bottom] + 0.07}]]
     place [dict get $cell name] $origin_x $origin_y
@@ -241,13 +244,12 @@ proc row {name kind body} {
 }
 
 # mirror array
-# reference 100 units (R), main leg 84 (M), trim legs T0 to T4, the bias line's 50 units (B),
-# the cascode replica's 4 drop units (X) and dummies (D), common-centroid about the middle of
-# row 6, with a ring of dummies. rows 5 and 7 are equal and each is symmetric, row 6 is
-# symmetric, the other rows hold one leg each.
+# reference 100 units (R), main leg 84 (M), trim legs T0 to T4, the bias line's 50 units (B)
+# and dummies (D), common-centroid about the middle of row 6, with a ring of dummies. rows 5
+# and 7 are equal and each is symmetric, row 6 is symmetric, the other rows hold one leg each.
 proc array_pattern {row} {
     set middle {T0 T1 T2 T3 T2 T3 T4 T3 T4 T3 T4}
-    set mixed  {T4 R B T4 R X R T4 B R D}
+    set mixed  {T4 R B T4 R D R T4 B R D}
     switch $row {
         0 - 12 {return [lrepeat 21 B]}
         1 - 3 - 9 - 11 {return [lrepeat 21 R]}
@@ -264,7 +266,6 @@ proc unit {kind x base} {
     switch -glob $kind {
         D {device sg13_lv_pmos $w $l vdd vdd vdd $x $base}
         B {device sg13_lv_pmos $w $l vbn vbp vdd $x $base}
-        X {device sg13_lv_pmos $w $l cpy cpy cptop $x $base}
         R {device sg13_lv_pmos $w $l refx vbp vdd $x $base}
         M {device sg13_lv_pmos $w $l mainx vbp vdd $x $base}
         T* {device sg13_lv_pmos $w $l x[string index $kind 1] vbp vdd $x $base}
@@ -380,7 +381,8 @@ proc pair_row_b {base} {
 }
 
 # every nmos device in one row: the comparator's first to keep its nodes short, then the
-# power-down switches, parking devices, trim steering and the long sinks
+# power-down switches, parking devices, trim steering, the long sinks and the cascode line's
+# follower
 proc nmos_row {base} {
     set list {
         {sg13_lv_nmos small_n mirror pd vss}
@@ -410,7 +412,9 @@ proc nmos_row {base} {
     }
     lappend list {sg13_lv_nmos sink vbn vbn vss}
     lappend list {*}[lrepeat 9 {sg13_lv_nmos sink bcs vbn vss}]
-    lappend list {*}[lrepeat 2 {sg13_lv_nmos sink vcp vbn vss}]
+    lappend list {sg13_lv_nmos wide_sink vcp vbn cpsource}
+    lappend list {sg13_hv_nmos degeneration cpsource pdn_bias vss}
+    lappend list {sg13_hv_nmos cascode cptop vbp vcp}
     return [list -0.5 [devices $list 0.0 $base vss]]
 }
 
@@ -539,8 +543,8 @@ if {[catch {
     set pmos_rails [list [row pair_b n pair_row_b] [row pair_a n pair_row_a] [row units n units_row]]
     set array_right [expr {$array_left + 1.2 + 23 * [array_pitch] + 0.13}]
     set array_bottom [lindex [row cascodes_main n [list cascode_row {84 ramp vcp mainx}]] 1]
-    row cascodes_trim n [list cascode_row [concat [trim_cascodes ramp] [trim_cascodes dump] {25 vcp vcp cpy}]]
-    row cascodes_reference_a n [list cascode_row {50 iref vcp refx 25 vcp vcp cpy}]
+    row cascodes_trim n [list cascode_row [concat [trim_cascodes ramp] [trim_cascodes dump]]]
+    row cascodes_reference_a n [list cascode_row {50 iref vcp refx}]
     row cascodes_reference_b n [list cascode_row {50 iref vcp refx}]
     row array_-1 n [list array_row [lrepeat 23 D]]
     for {set r 0} {$r <= 12} {incr r} {
