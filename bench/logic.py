@@ -18,7 +18,7 @@ ROUTED_NETLIST = "build/flow/adc_ctrl.v"
 
 BENCHES = {
     "sequence": ["adc_ctrl_tb.sv", "adc_ctrl_model.sv"],
-    "reset": ["adc_ctrl_reset_tb.sv"],
+    "reset": ["adc_ctrl_reset_tb.sv", "adc_ctrl_model.sv"],
 }
 SHARED = ["adc_ctrl_harness.sv", "adc_ctrl_comparator.sv"]
 

@@ -22,13 +22,17 @@ module adc_ctrl (
   localparam logic signed [7:0] RESET_LAST  = -8'sd17;
   localparam logic signed [7:0] FULL_COUNT  = 8'sd127;
 
+  // clocks from reset release to the first sample phase, for the mirror to settle
+  localparam int WAKE = 80;
+  localparam logic signed [7:0] WAKE_FIRST = 1 - WAKE;
+
   logic clk_core;
 
-  logic start_seen, sample_end;
+  logic start_seen, sample_end, sample_open;
   logic start_meta, start_sync;
   logic cmp_rise_meta, cmp_rise_sync;
   logic cmp_fall_meta, cmp_fall_sync;
-  logic running, ramping, dividing, half_mode, half_step, done_reg;
+  logic awake, running, ramping, dividing, half_mode, half_step, done_reg;
   logic signed [7:0] count;
 
   logic seen_clear;
@@ -49,8 +53,10 @@ module adc_ctrl (
   // edge itself, so the synchroniser's clocks count as sample clocks and a
   // start near the end of a conversion never shows the old code as done. It
   // is held until the sample phase ends, so a start of any length or phase
-  // is taken exactly once.
-  assign seen_clear = sample_end | ~reset_n;
+  // is taken exactly once. A start within the wake time is held here, and
+  // the sample phase opens when the wake count ends.
+  assign seen_clear  = sample_end | ~reset_n;
+  assign sample_open = start_seen & awake;
 
   always_ff @(posedge start or posedge seen_clear)
     if (seen_clear) start_seen <= 1'b0;
@@ -61,7 +67,7 @@ module adc_ctrl (
       start_meta <= 1'b0;
       start_sync <= 1'b0;
     end else begin
-      start_meta <= start_seen;
+      start_meta <= sample_open;
       start_sync <= start_meta;
     end
 
@@ -86,6 +92,7 @@ module adc_ctrl (
 
   always_ff @(posedge clk_core or negedge reset_n)
     if (!reset_n) begin
+      awake      <= 1'b0;
       running    <= 1'b0;
       ramping    <= 1'b0;
       dividing   <= 1'b0;
@@ -93,10 +100,16 @@ module adc_ctrl (
       half_mode  <= 1'b0;
       half_step  <= 1'b0;
       done_reg   <= 1'b0;
-      count      <= 8'sd0;
+      count      <= WAKE_FIRST;
     end else begin
       sample_end <= 1'b0;
-      if (!running) begin
+      // wake count
+      // The count runs up from 1 - WAKE and stops at 0, so the code reads 0
+      // throughout, and awake rises on the clock after it.
+      if (!awake) begin
+        if (count[7]) count <= count + 8'sd1;
+        else          awake <= 1'b1;
+      end else if (!running) begin
         if (ramping) begin
           ramping  <= 1'b0;
           done_reg <= 1'b1;
@@ -128,9 +141,9 @@ module adc_ctrl (
   // hold_release and ramp_run are inverted on the always-on rail, because a
   // gated output clamped high would forward-bias its driver's drain into the
   // unpowered n-well.
-  assign sample       = start_seen;
-  assign divider_en   = start_seen | dividing;
-  assign hold_release = start_seen | running;
+  assign sample       = sample_open;
+  assign divider_en   = sample_open | dividing;
+  assign hold_release = sample_open | running;
   assign ramp_run     = ramping;
   assign done         = done_reg & ~start_seen;
   assign half_count   = {count[6:0], 1'b1} + {7'd0, half_step};

@@ -1,3 +1,5 @@
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,6 +11,20 @@ sys.path.insert(0, str(ROOT / "bench"))
 import logic  # noqa: E402
 
 NETLIST = ROOT / "build/adc_ctrl/adc_ctrl.v"
+MODEL = logic.CASES / "adc_ctrl_model.sv"
+WAKE = re.compile(r"^(\s*localparam int WAKE\s*=\s*)(\d+);", flags=re.M)
+
+
+def wake_time(path):
+    values = WAKE.findall(Path(path).read_text())
+    assert len(values) == 1, f"{path} should set WAKE once"
+    return int(values[0][1])
+
+
+def set_wake_time(source, target, clocks):
+    text, count = WAKE.subn(rf"\g<1>{clocks};", Path(source).read_text())
+    assert count == 1
+    Path(target).write_text(text)
 
 
 @pytest.mark.parametrize("bench", sorted(logic.BENCHES))
@@ -33,3 +49,24 @@ def test_power_loss_needs_registers(tmp_path):
         logic.rtl_power_loss(empty)
     with pytest.raises(logic.BenchError):
         logic.netlist_power_loss(empty)
+
+
+def test_wake_time_agrees_with_model():
+    assert wake_time(logic.RTL) == wake_time(MODEL)
+
+
+# the wake time is to be lowered, so the RTL and the benches run at other values too
+@pytest.mark.parametrize("clocks", [8, 33])
+@pytest.mark.parametrize("bench", sorted(logic.BENCHES))
+def test_rtl_other_wake_times(tmp_path, monkeypatch, bench, clocks):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    for source in logic.CASES.glob("*.sv*"):
+        shutil.copy(source, cases)
+    set_wake_time(MODEL, cases / MODEL.name, clocks)
+    rtl = tmp_path / "adc_ctrl.sv"
+    set_wake_time(logic.RTL, rtl, clocks)
+    monkeypatch.setattr(logic, "CASES", cases)
+    result = logic.run_bench(bench, rtl, logic.rtl_power_loss(rtl), tmp_path / "run")
+    assert (result.failures, result.unknown_outputs) == (0, 0), tmp_path / "run/vvp.log"
+    assert result.checks >= 1000

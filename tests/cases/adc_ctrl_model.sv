@@ -2,7 +2,8 @@
 
 // reference sequence of the converter's control, at its pins after the clamps
 // and the always-on inverters. Events are counted in rising clock edges after
-// the start edge.
+// the start edge, or after the end of the wake time for a start held through
+// it.
 module adc_ctrl_model (
     input  logic       clk,
     input  logic       pd,
@@ -29,8 +30,14 @@ module adc_ctrl_model (
   // the counter stops on the second rising edge after the first high sample
   localparam int SYNC_EDGES = 2;
 
+  // rising edges from reset release to the end of the wake time
+  localparam int WAKE = 80;
+
   bit in_reset = 1'b1;
   int release_edges = 0;
+  bit awake = 1'b0;
+  int wake_edges = 0;
+  bit held = 1'b0;
 
   bit converting = 1'b0;
   bit ramping = 1'b0;
@@ -51,6 +58,7 @@ module adc_ctrl_model (
   end
 
   task automatic go_idle();
+    held = 1'b0;
     converting = 1'b0;
     ramping = 1'b0;
     finishing = 1'b0;
@@ -64,11 +72,14 @@ module adc_ctrl_model (
 
   // power-down and the reset synchroniser
   // The gated logic leaves reset on the second falling clock edge after pd
-  // falls, so a start is taken from then on.
+  // falls, so a start is taken from then on. A start within the wake time
+  // that follows is held until it ends.
   always @(posedge pd) begin
     known = 1'b1;
     in_reset = 1'b1;
     release_edges = 0;
+    awake = 1'b0;
+    wake_edges = 0;
     go_idle();
   end
 
@@ -79,24 +90,26 @@ module adc_ctrl_model (
     end
 
   // start edge
-  // count_mode is taken here. The logic reads it when the synchronised start
-  // arrives two or three clocks later, and the testbench holds it across that
-  // window.
+  // count_mode is taken here, or at the end of the wake time for a held start.
+  // The logic reads it when the synchronised start arrives two or three clocks
+  // later, and the testbench holds it across that window.
+  task automatic begin_conversion();
+    converting = 1'b1;
+    edges = 0;
+    half = count_mode;
+    low_samples = 0;
+    seen = 1'b0;
+    sample = 1'b1;
+    divider_en = 1'b1;
+    hold_clear = 1'b0;
+    done = 1'b0;
+  endtask
+
   always @(posedge start)
     if (known && !pd && !in_reset) begin
-      if (converting) begin
-        misuse++;
-      end else begin
-        converting = 1'b1;
-        edges = 0;
-        half = count_mode;
-        low_samples = 0;
-        seen = 1'b0;
-        sample = 1'b1;
-        divider_en = 1'b1;
-        hold_clear = 1'b0;
-        done = 1'b0;
-      end
+      if (converting || held) misuse++;
+      else if (!awake) held = 1'b1;
+      else begin_conversion();
     end
 
   // comparator samples while ramping
@@ -152,6 +165,19 @@ module adc_ctrl_model (
           ramp_reset = 1'b0;
           ramping = 1'b1;
           ramp_edges = 0;
+        end
+      end
+
+      // wake count, after the sequence so that a held conversion's first
+      // edge is the next one
+      if (!awake) begin
+        wake_edges++;
+        if (wake_edges == WAKE) begin
+          awake = 1'b1;
+          if (held) begin
+            held = 1'b0;
+            begin_conversion();
+          end
         end
       end
     end

@@ -18,6 +18,23 @@ module adc_ctrl_reset_tb;
 
   adc_ctrl_comparator #(.PERIOD(PERIOD)) comparator (.*);
 
+  // the reference model, for its wake time
+  adc_ctrl_model model (
+      .clk(clk),
+      .pd(pd),
+      .start(start),
+      .count_mode(count_mode),
+      .cmp(cmp),
+      .divider_en(),
+      .sample(),
+      .hold_clear(),
+      .ramp_reset(),
+      .code(),
+      .done(),
+      .known(),
+      .misuse()
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
   // unknown outputs, one count for each bit
@@ -63,6 +80,7 @@ module adc_ctrl_reset_tb;
     count_unknown("after reset release");
   endtask
 
+  // a start right after power-up is held through the wake time
   task automatic convert(real clocks);
     bit seen;
     comparator.crossing = clocks;
@@ -77,7 +95,7 @@ module adc_ctrl_reset_tb;
         wait (done === 1'b1);
         seen = 1'b1;
       end
-      repeat (160) @(posedge clk);
+      repeat (160 + model.WAKE) @(posedge clk);
     join_any
     disable fork;
     #1;
@@ -130,6 +148,46 @@ module adc_ctrl_reset_tb;
     power_down();
     power_up(60.0);
     convert(50.6);
+
+    // power-down in the wake time, with and without a held start and in its
+    // last clock
+    power_down();
+    power_up(200.0);
+    repeat (model.WAKE / 2) @(posedge clk);
+    #30;
+    check("power-down inside the wake time", model.awake == 1'b0);
+    power_down();
+    power_up(60.0);
+    count_unknown("before the first start");
+    convert(40.8);
+
+    power_down();
+    power_up(126.0);
+    @(posedge clk);
+    #40;
+    start = 1'b1;
+    #(PERIOD);
+    start = 1'b0;
+    repeat (model.WAKE / 2) @(posedge clk);
+    #30;
+    check("power-down inside the wake time", model.awake == 1'b0);
+    power_down();
+    power_up(5.0);
+    convert(60.1);
+
+    power_down();
+    power_up(245.0);
+    repeat (model.WAKE - 3) @(posedge clk);
+    #40;
+    start = 1'b1;
+    #(PERIOD);
+    start = 1'b0;
+    @(posedge clk);
+    #200;
+    check("power-down in the last clock of the wake time", model.awake == 1'b0);
+    power_down();
+    power_up(124.0);
+    convert(80.9);
 
     // pd for one clock only
     @(posedge clk);

@@ -41,6 +41,11 @@ module adc_ctrl_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
+  // end of the latest wake time, from the model
+  realtime wake_end = 0.0;
+
+  always @(posedge model.awake) wake_end = $realtime;
+
   // outputs against the reference model
   task automatic compare(string name, logic actual, logic expected);
     checks++;
@@ -97,8 +102,12 @@ module adc_ctrl_tb;
         start = 1'b1;
         #1;
         check("done low at the start edge", done === 1'b0);
-        check("sampling from the start edge", sample === 1'b1 && divider_en === 1'b1
-              && hold_clear === 1'b0);
+        if (model.held)
+          check("start held in the wake time", sample === 1'b0 && divider_en === 1'b0
+                && hold_clear === 1'b1);
+        else
+          check("sampling from the start edge", sample === 1'b1 && divider_en === 1'b1
+                && hold_clear === 1'b0);
         compare_pins();
       end
       begin
@@ -120,11 +129,17 @@ module adc_ctrl_tb;
     disable fork;
   endtask
 
+  // a start held in the wake time is timed from the end of the wake time
   task automatic finish_conversion(real clocks, bit half, real length_ns, realtime started);
-    realtime taken;
+    realtime began, taken;
     bit seen;
+    began = wake_end > started ? wake_end : started;
+    if (model.held) begin
+      wait (model.awake);
+      began = $realtime;
+    end
     wait_done(LONGEST + 4, seen);
-    taken = $realtime - started;
+    taken = $realtime - began;
     #1;
     if (seen) begin
       check($sformatf("code %0d for %0.2f clocks, count mode %0d, start %0.0f ns (expected %0d)",
@@ -133,7 +148,7 @@ module adc_ctrl_tb;
       check($sformatf("conversion of %0.2f clocks takes %0.2f clocks", clocks, taken / PERIOD),
             taken <= LONGEST * PERIOD);
     end else begin
-      fail($sformatf("no done within %0d clocks of the start edge for %0.2f clocks",
+      fail($sformatf("no done within %0d clocks of the start for %0.2f clocks",
                      LONGEST + 4, clocks));
     end
     wait (start === 1'b0);
@@ -204,11 +219,8 @@ module adc_ctrl_tb;
     finish_conversion(second, 0, PERIOD, started);
   endtask
 
-  // power-down, then a start exactly two clocks after pd falls
-  // pd falls phase_ns after a rising clock edge. Just after a falling edge
-  // the reset synchroniser releases latest, 1 ns before the start.
-  task automatic wake_and_start(real phase_ns, real clocks);
-    realtime started;
+  // power-down, and pd falls phase_ns after a rising clock edge
+  task automatic power_down_and_up(real phase_ns);
     @(posedge clk);
     #30;
     pd = 1'b1;
@@ -218,12 +230,96 @@ module adc_ctrl_tb;
     @(posedge clk);
     #(phase_ns);
     pd = 1'b0;
+  endtask
+
+  // power-down, then a start exactly two clocks after pd falls, held through
+  // the wake time
+  // Just after a falling edge the reset synchroniser releases latest, 1 ns
+  // before the start.
+  task automatic wake_and_start(real phase_ns, real clocks);
+    realtime started;
+    power_down_and_up(phase_ns);
     #(2.0 * PERIOD);
     comparator.crossing = clocks;
     count_mode = 1'b0;
+    check("start two clocks after pd falls is inside the wake time", model.awake == 1'b0);
     started = $realtime;
     pulse_start(PERIOD);
     finish_conversion(clocks, 0, PERIOD, started);
+  endtask
+
+  // power-down, then a start after_ns past a rising edge of the wake time
+  // Edges are counted from reset release, and edge WAKE ends the wake time. A
+  // start just before that edge is 5 ns early, so that the check 1 ns after
+  // it does not fall on the edge.
+  task automatic wake_start(real phase_ns, int edge_index, real after_ns, real length_ns,
+                            real clocks, bit half);
+    realtime started;
+    power_down_and_up(phase_ns);
+    @(negedge clk);
+    @(negedge clk);
+    comparator.crossing = clocks;
+    count_mode = half;
+    repeat (edge_index) @(posedge clk);
+    #(after_ns);
+    if (edge_index < model.WAKE)
+      check($sformatf("start %0.0f ns after edge %0d is inside the wake time", after_ns, edge_index),
+            model.awake == 1'b0);
+    else if (after_ns > 0.0)
+      check($sformatf("start %0.0f ns after edge %0d is after the wake time", after_ns, edge_index),
+            model.awake == 1'b1);
+    started = $realtime;
+    pulse_start(length_ns);
+    finish_conversion(clocks, half, length_ns, started);
+    count_mode = 1'b0;
+  endtask
+
+  // power-down 50 ns after edge cut_edge of the wake time, then a clean restart
+  // A start held at the cut must not convert after the next release. The
+  // restart is either a start two clocks after pd falls, held through the new
+  // wake time, or a start after it, once the outputs have stayed idle.
+  task automatic wake_cut(real phase_ns, int start_edge, int cut_edge, bit held_restart,
+                          real clocks);
+    realtime started;
+    power_down_and_up(phase_ns);
+    @(negedge clk);
+    @(negedge clk);
+    if (start_edge >= 0) begin
+      repeat (start_edge) @(posedge clk);
+      #40;
+      pulse_start(PERIOD);
+      @(negedge start);
+      repeat (cut_edge - start_edge - 1) @(posedge clk);
+    end else begin
+      repeat (cut_edge) @(posedge clk);
+    end
+    #50;
+    check($sformatf("power-down 50 ns after edge %0d is inside the wake time", cut_edge),
+          model.awake == 1'b0);
+    pd = 1'b1;
+    #(3.0 * PERIOD);
+    check("outputs clamped in power-down",
+          {divider_en, sample, hold_clear, ramp_reset, code, done} === 12'b001100000000);
+    @(posedge clk);
+    #(phase_ns);
+    pd = 1'b0;
+
+    comparator.crossing = clocks;
+    count_mode = 1'b0;
+    if (held_restart) begin
+      #(2.0 * PERIOD);
+      started = $realtime;
+      pulse_start(PERIOD);
+      finish_conversion(clocks, 0, PERIOD, started);
+    end else begin
+      wait (model.awake);
+      repeat (4) @(posedge clk);
+      #1;
+      check("outputs idle after the wake time without a new start",
+            sample === 1'b0 && divider_en === 1'b0 && hold_clear === 1'b1
+            && ramp_reset === 1'b1 && done === 1'b0);
+      convert(clocks, 0, PERIOD, 40.0);
+    end
   endtask
 
   // count_mode is read when a conversion starts
@@ -324,6 +420,29 @@ module adc_ctrl_tb;
     wake_and_start(200.0, 43.4);
     wake_and_start(5.0, 44.4);
     wake_and_start(245.0, 45.4);
+
+    // starts in the wake time: right after release, in the middle, in its
+    // last clock, shorter than a clock, in count mode and held across its end
+    wake_start(60.0, 0, 1.0, PERIOD, 50.2, 1'b0);
+    wake_start(200.0, 0, 90.0, PERIOD, 51.7, 1'b0);
+    wake_start(5.0, model.WAKE / 2, 40.0, PERIOD, 52.4, 1'b0);
+    wake_start(126.0, model.WAKE / 2, 170.0, 20.0, 53.1, 1'b0);
+    wake_start(245.0, model.WAKE / 2, 100.0, PERIOD, 60.4, 1'b1);
+    for (int step = 0; step < 5; step++)
+      wake_start(5.0 + 61.0 * step, model.WAKE - 1, 1.0 + 61.0 * step, PERIOD, 54.3 + step, 1'b0);
+    wake_start(60.0, model.WAKE - 5, 40.0, 4000.0, 58.3, 1'b0);
+
+    // starts at the end of the wake time and just after it
+    wake_start(60.0, model.WAKE, 0.0, PERIOD, 61.6, 1'b0);
+    wake_start(124.0, model.WAKE, 0.0, 20.0, 61.2, 1'b1);
+    wake_start(60.0, model.WAKE, 1.0, PERIOD, 62.2, 1'b0);
+    wake_start(126.0, model.WAKE, 40.0, PERIOD, 63.9, 1'b0);
+
+    // power-down in the wake time, with and without a held start
+    wake_cut(60.0, -1, model.WAKE / 2, 1'b0, 64.4);
+    wake_cut(60.0, 2, model.WAKE / 2, 1'b1, 65.5);
+    wake_cut(200.0, model.WAKE - 3, model.WAKE - 1, 1'b0, 66.6);
+    wake_cut(5.0, 0, model.WAKE - 1, 1'b1, 67.7);
 
     // every code, at start phases spread over the clock
     for (int value = 0; value < 144; value++)
