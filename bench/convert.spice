@@ -1,6 +1,6 @@
 ramp_adc one conversion at {vrect}
 .param level={vrect} level2={vrect} t_level2=1 trim=16 count_mode=0
-.param t_wake=0.2u t_clock=39.2u t_clock_end=1 t_clock2=2 t_clock2_end=3
+.param t_wake=0.2u t_clock=18.7u t_clock_end=1 t_clock2=2 t_clock2_end=3
 .param t_start=40.03u t_start2=4 start_len=250n
 .csparam level={vrect} supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice

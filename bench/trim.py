@@ -35,7 +35,7 @@ DECK = """\
 .include {netlist}
 .include {buffer}
 .param level={low} level2={high} t_level2={t_level2} trim={trim} count_mode={count_mode}
-.param t_wake=0.2u t_clock=39.2u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
+.param t_wake=0.2u t_clock=18.7u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
 .param t_start=40.03u t_start2={t_start2} start_len=250n
 .csparam conversions={conversions}
 .include {top}
