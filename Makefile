@@ -95,8 +95,9 @@ plots: logic flow layout
 	$(PYTHON) scripts/plots.py build/plots doc
 
 # crossing corners, once, outside CI (doc/crossings.rst)
-crossings: logic
-	$(PYTHON) scripts/crossings.py
+# CROSSINGS names some benches, such as CROSSINGS=startup
+crossings: logic layout
+	$(PYTHON) scripts/crossings.py $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-adc_ctrl and its always-on cells on transistors over the first clocks of a conversion
+adc_ctrl and its always-on cells on transistors over the first clocks after a start
 .include $ROOT/circuit/logic_power.spice
 .csparam vmeasure={vdd/2}
 .option method=gear reltol=1e-5 klu
@@ -38,7 +38,8 @@ set num_threads=1
 save v(start) i(vlogic_src)
 tran 10n 3.1u 0 2n
 
-* charge from the start edge over the first 8 clocks of the sample phase
+* charge from the start edge over the next 8 clocks
+* the start comes within the wake time, so these clocks run the wake count with the start held.
 meas tran m_start when v(start)=$&vmeasure rise=1
 let m_end = m_start + 8*250n
 meas tran m_charge integ i(vlogic_src) from=$&m_start to=$&m_end

@@ -45,16 +45,16 @@ hold_clear.
        legs of 1, 2, 4, 8 and 16 units steered at their cascodes), flipped
        source follower on the gate line
    * - bias
-     - 5 nA line, comparator bias of 45 nA, cascode gate line from a stacked
-       replica
+     - 5 nA line, comparator bias of 45 nA, cascode gate line from a
+       thick-oxide follower of the mirror's gate line with a degenerated sink
    * - integrator
      - 1.07 pF cap_cmim with its sg13_hv reset switch at the top plate
    * - comparator
      - PMOS pair with a split tail, common-source second stage, output
        inverter, blanking while the ramp is reset
    * - adc_ctrl
-     - 22 flip-flops of sg13g2_stdcell on the gated rail: sequence, counter,
-       count mode, done
+     - 23 flip-flops of sg13g2_stdcell on the gated rail: wake count,
+       sequence, counter, count mode, done
    * - logic_power
      - sg13_hv_pmos header, 0.94 pF decoupling, sg13_hv_nmos clamps, always-on
        cells
@@ -88,9 +88,10 @@ Ports
      - conversion clock
    * - start
      - in
-     - one clock or longer
+     - one clock or longer, from two clocks after pd falls
      - rising edge starts a conversion, opens the sample phase and clears
-       done
+       done. A start within the wake time is held, and its conversion
+       begins when the wake time ends
    * - count_mode
      - in
      - tied low in the tag
@@ -148,17 +149,39 @@ Operating conditions
      - 2 clocks
      -
      -
+   * - Wake time, from the reset release
+     -
+     - 80 clocks
+     -
 
 pd must be high while the supply comes up, because the gated flip-flops are
-reset only through the synchroniser after pd falls. The startup row of the
-specification asks for a first conversion within 1 LSB when it starts 20 us
-after pd falls.
+reset only through the synchroniser after pd falls. The synchroniser releases
+the logic two clocks after pd falls, and the logic then counts the wake time.
+A start that comes within it is held, and its conversion begins when the count
+ends, about 20.3 us after pd falls, so that no conversion runs while the
+mirror recovers from the wake surge. The first conversion is then within
+1 LSB of a settled one at every corner.
+
+When pd falls the reference pin has been pulled to vss by the reference sink,
+so the follower swings the mirror's gate line about 150 mV low while the pin
+recharges, and every mirror carries tens of times its current for a few
+microseconds. The cascode gate line is driven by a follower from the gate
+line, so the mirror drains move with it, and its sink is degenerated, so the
+overshoot of the 5 nA line cannot pull it down. A shorter wake of 72 clocks
+reads +0.76 LSB at ff_hot and 64 clocks +1.10 LSB.
+
+.. figure:: wake.png
+
+   Wake at ff_hot with the first start two clocks after pd falls, extracted
+   ramp core (scripts/plots.py, startup bench). The bottom panel gives the
+   first ramp's current against the settled conversion's, from the slopes of
+   the two ramps over each microsecond.
 
 Conversion
 ----------
 
-The sample phase starts at the start edge and lasts 10 to 11 clocks, the start
-synchroniser included. One clock resets the ramp, which is then released 14
+The sample phase starts at the start edge, or at the end of the wake time for a
+held start, and lasts 10 to 11 clocks, the start synchroniser included. One clock resets the ramp, which is then released 14
 clocks before code 0. The comparator's edge passes a two-flop synchroniser
 before it stops the counter, and done rises one clock later. Without an edge the counter
 stops at 127, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The

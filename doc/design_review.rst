@@ -7,7 +7,9 @@ it by hand and reported only faults they could show with a failing case. A
 second reading of the plan and the specification added four cases (C1 to C4).
 The first landing was then run and read, the plan revised, and the revision
 read again (L1 to L3, V1 to V4). G1 was found while the power-down rail was
-designed.
+designed. The revision that added the wake time, the logic's clock gating and
+the sense channel was read against the design as built (W1 to W5). W3 to W5
+concern work that is not built yet and stay open.
 The table gives each finding, its failing case, its severity, the fix and the
 bench, row or run that covers it. Figures are schematic figures at the corner
 named, from the run given.
@@ -217,3 +219,53 @@ named, from the run given.
        ramp_reset.
      - Row powerdown_current, whose bench prints the gated rail's voltage in
        power-down (0.04 mV at ff_hot).
+   * - W1 Output clamps to vdd would power the gated rail
+     - The plan's logic_power row still clamped hold_clear and ramp_reset to
+       vdd. At ff_hot that forward-biases the gated drivers' drains into their
+       unpowered n-well and lifts the rail to about 0.7 V.
+     - high
+     - The design already clamps to vss only (G1), and the plan now says so.
+     - Row powerdown_current at ff_hot, and the logic reset test. Closed.
+   * - W2 A start soon after wake converts during the surge
+     - A start is accepted two clocks after pd falls. At ff_hot a start at
+       0.5 us releases the ramp at about 3.5 us, while vbp is 150 mV low and
+       vcp 0.34 V low, where the error is many times the +3.9 LSB seen at
+       20 us.
+     - high
+     - The logic holds a start that comes within 80 clocks of its reset
+       release and begins the conversion when the count ends. The cascode
+       gate line is driven by a follower from vbp, so the mirror drains keep
+       their level at wake (design failures, First conversion late on the
+       drawn core).
+     - Row startup, its first start two clocks after pd falls, and the logic
+       bench's starts inside, at and after the end of the wake time and its
+       power-downs during the wake count. Closed.
+   * - W3 A clock gate at the always-on NAND2 would never release reset
+     - The reset synchroniser is clocked by that NAND2. With reset_n low the
+       sequence's enable is low, so the reset flip-flops see no edge and every
+       start is cleared.
+     - high
+     - The clock gate is an sg13g2_lgcp_1 inside adc_ctrl, enabled by the
+       sequence and the captured start. The NAND2 gates by pd alone.
+     - Open: the logic reset test after pd falls with the gated clock
+       stopped, and the logic bench's start at every phase in idle, come with
+       the clock gating.
+   * - W4 A start in the last clock samples on top of the old held level
+     - The hold is cleared from the stop until the next start. A start early
+       in the last clock leaves the clear switch a few ns, so after a sense
+       conversion at VDD the next VRECT code reads up to 1.15 LSB high.
+     - medium
+     - A sample begins no sooner than one clock after done rises, and the
+       clear switch empties 1 pF within that clock.
+     - Open: the isolation bench, with a VRECT conversion started in the last
+       clock of a sense conversion at VDD, comes with the sense channel.
+   * - W5 The sense bench's source is the easiest sensor, not the hardest
+     - The hold is sampled from vss, so a sensor's pin capacitance shares its
+       charge and recharges through the source resistance. Through 50 kOhm the
+       held level is low by 0.82% at 44 pF, a gain error that no trim
+       removes.
+     - medium
+     - The ports allow up to 50 kOhm with at most 5 pF, or 1 nF or more. The
+       sense rows run at 50 kOhm and 5 pF, and a project row at 1 nF.
+     - Open: rows sense_conversion_typical and sense_conversion_corners and
+       the 1 nF project row come with the sense channel.

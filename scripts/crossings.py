@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench once at the crossings of the specification's ranges.
 
-usage: crossings.py
+usage: crossings.py [BENCH ...]
 """
 
 import datetime
@@ -26,6 +26,8 @@ CORNERS = {
     "ff_cold": ("ff", "bcs", 1.08, 0),
     "ss_bcs": ("ss", "bcs", 1.2, 27),
     "ff_wcs": ("ff", "wcs", 1.2, 27),
+    "ff_hot_low": ("ff", "bcs", 1.08, 70),
+    "ss_cold_high": ("ss", "wcs", 1.32, 0),
 }
 
 TRANSISTOR_CROSSINGS = ["ss_hot", "ff_cold"]
@@ -45,6 +47,10 @@ BENCHES = [
     ("reference_loop", []),
 ]
 TRANSISTORS_ONLY = {"powerdown"}
+
+# the wake is set by the drawn core's wiring, so the startup bench runs on its extraction, at the
+# supply ends that the locked corners do not pair with their process and temperature
+EXTRACTED = {"startup": ["ff_hot_low", "ss_cold_high"]}
 
 
 def configuration(project):
@@ -87,8 +93,9 @@ def blobs(*more):
 def simulate(bench, corner, extra, config):
     folder = OUT / bench / corner
     log = OUT / bench / f"{corner}.log"
+    netlists = [] if bench in EXTRACTED else ["--schematic"]
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
-               "--schematic", "-j", "1", "--out", str(folder), *extra]
+               *netlists, "-j", "1", "--out", str(folder), *extra]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     deck = f"bench/{bench}.spice"
@@ -111,7 +118,7 @@ def simulate(bench, corner, extra, config):
     return status, lines
 
 
-def main():
+def main(selected):
     os.chdir(ROOT)
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
@@ -119,13 +126,23 @@ def main():
     inputs = blobs("bench/*.spice")
 
     runs, summary, failed = [], [], 0
-    for bench, extra in BENCHES:
+    plan = BENCHES + [(bench, []) for bench in EXTRACTED]
+    unknown = set(selected) - {bench for bench, _ in plan}
+    if unknown:
+        print(f"crossings: no such bench: {' '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+    for bench, extra in plan:
+        if selected and bench not in selected:
+            continue
         if bench not in hosts:
             names = ", ".join(str(project) for project in PROJECT_CONFIGS)
             summary.append(f"== {bench}: not run, no such bench in {names}")
             failed += 1
             continue
         (OUT / bench).mkdir(exist_ok=True)
+        if bench in EXTRACTED:
+            runs += [(bench, corner, extra, hosts[bench]) for corner in EXTRACTED[bench]]
+            continue
         if bench not in TRANSISTORS_ONLY:
             runs += [(bench, corner, extra + ENDS, hosts[bench]) for corner in PASSIVE_CROSSINGS]
         runs += [(bench, corner, extra, hosts[bench]) for corner in TRANSISTOR_CROSSINGS]
@@ -147,4 +164,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -3,7 +3,8 @@
 
 The ramp plot comes from a whole-converter run at tt and 1.6 V on the
 extracted ramp core, set up by signoff sim and run again with the waveforms
-written out. The transfer and linearity plots come from the model bench at tt.
+written out, and the wake plot in the same way from the startup bench at
+ff_hot. The transfer and linearity plots come from the model bench at tt.
 """
 
 import os
@@ -36,23 +37,21 @@ def run(command, cwd):
     return result.stdout
 
 
-def conversion_waveforms(work):
-    """Ramp, held level and comparator of one conversion at tt and 1.6 V."""
-    out = work / "convert"
+def bench_waveforms(work, bench, corner, printed, transient, nodes):
+    """Nodes of one bench run, set up by signoff sim at 1.6 V and run again with wrdata."""
+    out = work / bench
     # signoff sim exits non-zero while a row of the bench is open, so the run is
-    # taken as good when it printed its code
-    result = subprocess.run(["signoff", "sim", "signoff/ramp_adc.toml", "convert", "--corner", "tt",
+    # taken as good when it printed its figure
+    result = subprocess.run(["signoff", "sim", "signoff/ramp_adc.toml", bench, "--corner", corner,
                              "--at", "vrect=1.6", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
-    if not re.search(r"^convert tt vrect=1.6: .* code=\d+", result.stdout, re.M):
-        raise PlotError(f"the conversion printed no code:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    folder = out / "spec/convert/tt_vrect_1.6"
+    if not re.search(rf"^{bench} {corner} vrect=1.6: .* {printed}=", result.stdout, re.M):
+        raise PlotError(f"the {bench} bench printed no {printed}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    folder = out / f"spec/{bench}/{corner}_vrect_1.6"
     deck = (folder / "run.sp").read_text()
-    marker = "tran 50n 80u 0 200n\n"
-    if marker not in deck:
+    if transient not in deck:
         raise PlotError(f"no transient line in {folder / 'run.sp'}")
-    nodes = "v(xadc.xcore.ramp) v(xadc.hold) v(xadc.cmp) v(xadc.ramp_reset)"
-    deck = deck.replace(marker, marker + f"wrdata waveforms.txt {nodes}\n")
+    deck = deck.replace(transient, transient + f"wrdata waveforms.txt {' '.join(nodes)}\n")
     (folder / "plot.sp").write_text(deck)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
@@ -62,10 +61,63 @@ def conversion_waveforms(work):
     if result.returncode != 0 or not table.exists():
         raise PlotError(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}")
     data = np.loadtxt(table)
-    if data.ndim != 2 or data.shape[1] != 8 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 2 * len(nodes) or len(data) < 100:
         raise PlotError(f"unexpected table in {table}: shape {data.shape}")
-    time = data[:, 0]
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(len(nodes))]
+
+
+def conversion_waveforms(work):
+    """Ramp, held level and comparator of one conversion at tt and 1.6 V."""
+    nodes = ["v(xadc.xcore.ramp)", "v(xadc.hold)", "v(xadc.cmp)", "v(xadc.ramp_reset)"]
+    time, (ramp, hold, cmp, reset) = bench_waveforms(work, "convert", "tt", "code",
+                                                     "tran 50n 80u 0 200n\n", nodes)
+    return time, ramp, hold, cmp, reset
+
+
+def ramp_slope(time, ramp, start, span):
+    """Slope of the ramp over span after start, by a straight-line fit."""
+    window = (time >= start) & (time <= start + span)
+    if np.count_nonzero(window) < 5:
+        raise PlotError(f"too few points on the ramp after {start * 1e6:.1f} us")
+    return np.polyfit(time[window], ramp[window], 1)[0]
+
+
+def wake_plot(work, png):
+    """Bias lines and the first ramp after pd falls, against the settled ramp, at ff_hot."""
+    nodes = ["v(xadc.xcore.vbp)", "v(xadc.xcore.vcp)", "v(xadc.xcore.xsource_x4)",
+             "v(xadc.xcore.ramp)", "v(xadc.ramp_reset)"]
+    time, (vbp, vcp, drain, ramp, reset) = bench_waveforms(work, "startup", "ff_hot", "code_error_lsb",
+                                                           "tran 50n 97u 0 200n\n", nodes)
+    pd_fall = 0.2e-6
+    falling = np.flatnonzero((reset[:-1] > 0.66) & (reset[1:] <= 0.66))
+    if len(falling) < 2:
+        raise PlotError("the startup run released the ramp fewer than two times")
+    first, settled = time[falling[0]], time[falling[1]]
+
+    # ramp current of the first conversion against the settled one, from slopes over 1 us
+    step = 1e-6
+    offsets = np.arange(0.5e-6, 18e-6, step)
+    error = [100 * (ramp_slope(time, ramp, first + offset, step)
+                    / ramp_slope(time, ramp, settled + offset, step) - 1) for offset in offsets]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    window = time < 45e-6
+    micro = 1e6 * (time[window] - pd_fall)
+    top.plot(micro, vbp[window], label="vbp, mirror gates")
+    top.plot(micro, drain[window], label="trim leg 4 drain")
+    top.plot(micro, vcp[window], label="vcp, cascode gates")
+    top.axvline(1e6 * (first - pd_fall), color="grey", linewidth=0.5)
+    top.set_ylabel("V")
+    top.legend(loc="lower right", frameon=False, fontsize=8)
+    bottom.plot(1e6 * (first + offsets + step / 2 - pd_fall), error, marker=".")
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("ramp current\nerror (%)")
+    bottom.set_xlabel("us after pd falls")
+    figure.suptitle("Wake at ff_hot, extracted ramp core: first ramp against a settled one", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
 
 
 def ramp_plot(work, png):
@@ -165,6 +217,7 @@ def main(argv):
     work.mkdir(parents=True, exist_ok=True)
     try:
         ramp_plot(work, pngs / "ramp_conversion.png")
+        wake_plot(work, pngs / "wake.png")
         model_plots(work, pngs / "transfer.png", pngs / "linearity.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

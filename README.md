@@ -75,7 +75,10 @@ Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.
 | count mode over its range, both halves of the clock, below 0, at the top and without an edge | sequence |
 | start of 20 ns, one clock, 4 us and held until done | sequence |
 | start at eight phases of the last clock and 1 ns after done rises | sequence |
-| start exactly two clocks after pd falls, pd at six phases of the clock | sequence |
+| start exactly two clocks after pd falls, pd at six phases of the clock, held through the wake time | sequence |
+| starts right after the reset release, in the middle and at five phases of the last clock of the wake time, of 20 ns, one clock and 4 us, in count mode | sequence |
+| starts exactly at the end of the wake time, and 1 ns and 40 ns after it | sequence |
+| power-down during the wake count, with and without a held start, then a clean restart | sequence, reset |
 | count_mode changed during the ramp, chatter after the first comparator edge | sequence |
 | power-down during a conversion, then a clean restart | sequence, reset |
 | power-up at eight phases of the clock, power-down in idle, sample, reset, ramp, the last clock and with done high, a power-down shorter than the reset hold | reset |
@@ -118,14 +121,14 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 | vdd, vdd_logic, vss | supply | 1.08 to 1.32 V | analog blocks, control logic, ground |
 | iref | in | 10 nA, sunk by the tag | reference current, drawn from a PMOS mirror |
 | clk | in | 4 MHz, VDD levels | conversion clock |
-| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once |
+| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once. A start within the wake time is held, and its conversion begins when the wake time ends |
 | count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
 | pd | in | high = power-down | switches the logic's rail off, clamps its outputs to their idle levels, gates the clock and opens every bias path |
 | trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
 | code[6:0] | out | VDD levels | result, valid while done is high |
 | done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
 
-The sample phase starts at the start edge and lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
+The wake time is 80 clocks (20 us at 4 MHz) from the release of the logic's reset, two clocks after pd falls, so a conversion begins no sooner than about 20.3 us after pd falls. A start that comes within the wake time is held, and its sample phase opens when the wake time ends, from which the conversion time counts. Otherwise the sample phase starts at the start edge. It lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
 
 In power-down the gated rail is off and only six kit cells stay on vdd_logic: the clock gate NAND2, the pd inverter, a two-flop reset synchroniser clocked by the gate, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
 
