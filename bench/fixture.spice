@@ -42,10 +42,11 @@ vtrim4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 xadc vrect iref clk start pd count_mode trim0 trim1 trim2 trim3 trim4
 + code0 code1 code2 code3 code4 code5 code6 done vdd vdd_logic 0 ramp_adc
 
-* the hold starts cleared, as hold_clear keeps it in power-down. the co-simulated logic
-* raises hold_clear only after its first events, so the hold would float in the operating
-* point, which then fails at ss_cold.
-.ic v(xadc.hold)=0
+* power-down state
+* the hold and the ramp start at vss, where hold_clear and ramp_reset keep them in
+* power-down. the co-simulated logic raises those two only after its first events, so both
+* nodes would float in the operating point, which then fails at ss_cold.
+.ic v(xadc.hold)=0 v(xadc.xcore.ramp)=0
 
 cl0 code0 0 5f
 cl1 code1 0 5f

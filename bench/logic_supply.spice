@@ -36,7 +36,7 @@ crr ramp_reset 0 5f
 .control
 set num_threads=1
 save v(start) i(vlogic_src)
-tran 10n 3.1u 0 2n
+tran 10n 3.1u 0 1n
 
 * charge from the start edge over the next 8 clocks
 * the start comes within the wake time, so these clocks run the wake count with the start held.

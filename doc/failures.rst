@@ -22,6 +22,14 @@ Starts held in the converter benches
    at 18.7 us, so the wake count has ended before the start at 40 us. The
    startup bench keeps its start inside the wake time on purpose.
 
+Logic supply bench stopped after the wake count
+   With the wake count in adc_ctrl, bench/logic_supply.spice stopped with
+   "timestep too small" at 3.0 us at tt, 30 ns before the end of its window,
+   and at 0.5 and 0.75 us with a largest step of 3 and 1.5 ns. Cause: the
+   Newton divergence of the kit cells (Timestep failure in the logic), which
+   moves with the netlist and the step history. Fix: a largest step of 1 ns,
+   with which the window runs to its end.
+
 Half-LSB bit late at done
    In count mode the half-clock bit was written on the same edge that raised
    done, so a host latching the code on done could read the old bit. Fix: done
@@ -364,6 +372,15 @@ Thick oxide too close to the nmos rail
    sg13_hv_nmos devices (rule TGO.b, 0.27 um). The nmos cell's oxide reaches
    further below its diffusion than the pmos cascodes' does. Fix: the drawing
    lifts an sg13_hv_nmos 0.45 um above its rail instead of 0.35 um.
+
+Linearity bench on the schematic core at 0 C
+   At the crossings, core_linearity on the schematic ramp core stopped with
+   "timestep too small" at every pairing at 0 C, at ff_cold 2.49 us into the
+   run, where the first level's comparator switches. The cascode bias from
+   before the follower stops at the same instant, so the bias is not the
+   cause. The bench has taken 100 ns steps since the crossings were first
+   run, and the schematic core has had no wire loads since it was drawn. Fix:
+   the crossings run core_linearity on the extracted core, as its rows do.
 
 Wake time
    The startup bench at ff_hot read +1.10 LSB with a wake of 64 clocks,

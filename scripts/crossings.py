@@ -48,9 +48,13 @@ BENCHES = [
 ]
 TRANSISTORS_ONLY = {"powerdown"}
 
-# the wake is set by the drawn core's wiring, so the startup bench runs on its extraction, at the
-# supply ends that the locked corners do not pair with their process and temperature
-EXTRACTED = {"startup": ["ff_hot_low", "ss_cold_high"]}
+# the drawn core's extraction stands in for its schematic, which carries no wire loads since it
+# was drawn, and on which core_linearity stops with "timestep too small" at 0 C
+EXTRACTED = {"core_linearity", "startup"}
+
+# the wake is set by the drawn core's wiring, so the startup bench runs at the supply ends that
+# the locked corners do not pair with their process and temperature
+OWN_CROSSINGS = {"startup": ["ff_hot_low", "ss_cold_high"]}
 
 
 def configuration(project):
@@ -120,13 +124,17 @@ def simulate(bench, corner, extra, config):
 
 def main(selected):
     os.chdir(ROOT)
-    shutil.rmtree(OUT, ignore_errors=True)
-    OUT.mkdir(parents=True)
+    if selected:
+        for bench in selected:
+            shutil.rmtree(OUT / bench, ignore_errors=True)
+    else:
+        shutil.rmtree(OUT, ignore_errors=True)
+    OUT.mkdir(parents=True, exist_ok=True)
     hosts = write_configurations()
     inputs = blobs("bench/*.spice")
 
     runs, summary, failed = [], [], 0
-    plan = BENCHES + [(bench, []) for bench in EXTRACTED]
+    plan = BENCHES + [(bench, []) for bench in OWN_CROSSINGS]
     unknown = set(selected) - {bench for bench, _ in plan}
     if unknown:
         print(f"crossings: no such bench: {' '.join(sorted(unknown))}", file=sys.stderr)
@@ -140,8 +148,8 @@ def main(selected):
             failed += 1
             continue
         (OUT / bench).mkdir(exist_ok=True)
-        if bench in EXTRACTED:
-            runs += [(bench, corner, extra, hosts[bench]) for corner in EXTRACTED[bench]]
+        if bench in OWN_CROSSINGS:
+            runs += [(bench, corner, extra, hosts[bench]) for corner in OWN_CROSSINGS[bench]]
             continue
         if bench not in TRANSISTORS_ONLY:
             runs += [(bench, corner, extra + ENDS, hosts[bench]) for corner in PASSIVE_CROSSINGS]
@@ -158,7 +166,8 @@ def main(selected):
               f"comparator {inputs.get(COMPARATOR)}",
               f"runs {len(runs)}, failed, missed or not run {failed}"]
     inputs_list = [f"{blob} {path}" for path, blob in inputs.items()]
-    (OUT / "summary.txt").write_text("\n".join(header + summary + ["== inputs"] + inputs_list) + "\n")
+    name = "summary.txt" if not selected else f"summary_{'_'.join(selected)}.txt"
+    (OUT / name).write_text("\n".join(header + summary + ["== inputs"] + inputs_list) + "\n")
     print("\n".join(header))
     return 1 if failed else 0
 
