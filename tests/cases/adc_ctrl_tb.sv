@@ -219,10 +219,8 @@ module adc_ctrl_tb;
     finish_conversion(second, 0, PERIOD, started);
   endtask
 
-  // power-down, and pd falls phase_ns after a rising clock edge
-  task automatic power_down_and_up(real phase_ns);
-    @(posedge clk);
-    #30;
+  // pd high for three clocks, then falling phase_ns after a rising clock edge
+  task automatic pulse_power_down(real phase_ns);
     pd = 1'b1;
     #(3.0 * PERIOD);
     check("outputs clamped in power-down",
@@ -230,6 +228,13 @@ module adc_ctrl_tb;
     @(posedge clk);
     #(phase_ns);
     pd = 1'b0;
+  endtask
+
+  // power-down, and pd falls phase_ns after a rising clock edge
+  task automatic power_down_and_up(real phase_ns);
+    @(posedge clk);
+    #30;
+    pulse_power_down(phase_ns);
   endtask
 
   // power-down, then a start exactly two clocks after pd falls, held through
@@ -296,13 +301,7 @@ module adc_ctrl_tb;
     #50;
     check($sformatf("power-down 50 ns after edge %0d is inside the wake time", cut_edge),
           model.awake == 1'b0);
-    pd = 1'b1;
-    #(3.0 * PERIOD);
-    check("outputs clamped in power-down",
-          {divider_en, sample, hold_clear, ramp_reset, code, done} === 12'b001100000000);
-    @(posedge clk);
-    #(phase_ns);
-    pd = 1'b0;
+    pulse_power_down(phase_ns);
 
     comparator.crossing = clocks;
     count_mode = 1'b0;
