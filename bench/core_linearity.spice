@@ -50,7 +50,10 @@ x6 iref6 cmp6 sample ramp_reset pd trim0 trim1 trim2 trim3 trim4 vdd vss level_c
 x7 iref7 cmp7 sample ramp_reset pd trim0 trim1 trim2 trim3 trim4 vdd vss level_core level=0.25
 x8 iref8 cmp8 sample ramp_reset pd trim0 trim1 trim2 trim3 trim4 vdd vss level_core level=0.30
 
-.option method=gear reltol=1e-4
+* a 1e13 Ohm shunt on every node lets the operating point of the eight powered cores converge
+* at ss, 1.32 V and 0 C, where it otherwise fell back to a transient that left the first ramp
+* 17 clocks late. it takes 30 fA from the ramp, under 0.001% of the ramp current.
+.option method=gear reltol=1e-4 rshunt=1e13
 
 .control
 set num_threads=1

@@ -5,36 +5,45 @@ The locked corners of ramp_adc pair slow transistors with low supply, cold and
 high-valued passives (ss_cold), and fast transistors with high supply, hot and
 low-valued passives (ff_hot). The specification's ranges also allow the other
 pairings. Each block's shortest testbench was run once at these crossings,
-outside CI, on the schematics. No block stopped working and no row was missed.
+outside CI, on the schematics, except core_linearity and startup, which run the
+drawn ramp core's extraction. No row was missed. core_linearity on the
+schematic core stopped with "timestep too small" at every pairing at 0 C
+(design failures, Linearity bench on the schematic core at 0 C), so it now runs
+on the extracted core, as its rows do.
 
 Corners
 -------
 
-=========== =========== ========================== ============ ================
-Corner      Transistors Resistors, MIM caps, HBTs  VDD (V)      Temperature (C)
-=========== =========== ========================== ============ ================
-ss_hot      ss          wcs                        1.32         70
-ff_cold     ff          bcs                        1.08         0
-ss_bcs      ss          bcs                        1.08, 1.32   0, 70
-ff_wcs      ff          wcs                        1.08, 1.32   0, 70
-=========== =========== ========================== ============ ================
+============ =========== ========================== ============ ================
+Corner       Transistors Resistors, MIM caps, HBTs  VDD (V)      Temperature (C)
+============ =========== ========================== ============ ================
+ss_hot       ss          wcs                        1.32         70
+ff_cold      ff          bcs                        1.08         0
+ss_bcs       ss          bcs                        1.08, 1.32   0, 70
+ff_wcs       ff          wcs                        1.08, 1.32   0, 70
+ff_hot_low   ff          bcs                        1.08         70
+ss_cold_high ss          wcs                        1.32         0
+============ =========== ========================== ============ ================
 
 ss_hot and ff_cold cross the transistor corners with the other end of supply
 and temperature, and keep the passives of their process as the locked corners
-do. ss_bcs and ff_wcs cross the passives against the transistors. Every block
-testbench takes about a minute or less, so these two were run at all four
-pairings of the supply and temperature ends instead of at one end chosen in
-advance. The pairing that came out worst is named with each block's results.
+do. ss_bcs and ff_wcs cross the passives against the transistors. These two
+were run at all four pairings of the supply and temperature ends instead of at
+one end chosen in advance. The pairing that came out worst is named with each block's results.
 The power-down testbench simulates the whole converter with its logic and was
-run at ss_hot and ff_cold only.
+run at ss_hot and ff_cold only. The startup testbench, a whole converter with
+its logic co-simulated, was run at ff_hot_low and ss_cold_high, which pair each
+locked corner's process and temperature with the other end of the supply.
 
 Running
 -------
 
 ``make crossings`` runs scripts/crossings.py. The script writes
 build/crossings/ramp_adc.toml, which includes signoff/ramp_adc.toml and adds the
-four corners. It then runs ``signoff sim`` once for each bench and corner with
-``--schematic``, and with ``--samples 0`` where a bench has mismatch rows. At
+six corners. It then runs ``signoff sim`` once for each bench and corner, with
+``--schematic`` except for core_linearity and startup, and with ``--samples 0``
+where a bench has mismatch rows. ``make crossings CROSSINGS=startup`` runs the
+named benches alone and writes their summary apart. At
 ss_bcs and ff_wcs it adds ``--at vdd=1.08,1.32 --at temp=0,70``. Every run has
 one ngspice thread, and two runs go at a time. A bench that is missing from
 signoff/ramp_adc.toml is taken from signoff/ramp_core.toml in the same way.
@@ -99,40 +108,41 @@ Ramp source and bias
 Bench ramp_trim without mismatch samples, row trim_span (at least 30%). The
 step figures are nominal, against trim_step_max (at most 1.5%) and
 trim_step_min (at least 0.5%), which are judged with mismatch. No pairing moves
-the span by more than 0.01%.
+the span by more than 0.01%, and the current at code 16 stays within 0.02% of
+10 nA.
 
 =========== ======= ======== =============== ======== ============ ============= ======
 Corner      VDD (V) Temp (C) Code 16 (nA)    Span (%) Largest step Smallest step Status
                                                       (%)          (%)
 =========== ======= ======== =============== ======== ============ ============= ======
-ss_hot      1.32    70       10.001          31.00    1.00         1.00          met
-ff_cold     1.08    0        9.999           31.00    1.00         1.00          met
-ss_bcs      1.08    0        10.000          31.00    1.00         1.00          met
-ss_bcs      1.32    0        10.000          31.00    1.00         1.00          met
+ss_hot      1.32    70       10.000          31.00    1.00         1.00          met
+ff_cold     1.08    0        9.998           31.00    1.00         1.00          met
+ss_bcs      1.08    0        9.999           31.00    1.00         1.00          met
+ss_bcs      1.32    0        9.999           31.00    1.00         1.00          met
 ss_bcs      1.08    70       10.000          31.00    1.00         1.00          met
 ss_bcs      1.32    70       10.000          31.00    1.00         1.00          met
-ff_wcs      1.08    0        9.999           31.00    1.00         1.00          met
-ff_wcs      1.32    0        9.999           31.00    1.00         1.00          met
-ff_wcs      1.08    70       10.000          31.00    1.00         1.00          met
-ff_wcs      1.32    70       10.000          30.99    1.00         1.00          met
+ff_wcs      1.08    0        9.998           31.00    1.00         1.00          met
+ff_wcs      1.32    0        9.998           31.00    1.00         1.00          met
+ff_wcs      1.08    70       9.999           31.00    1.00         1.00          met
+ff_wcs      1.32    70       9.998           31.00    1.00         1.00          met
 =========== ======= ======== =============== ======== ============ ============= ======
 
 Bench reference_loop, row reference_loop (phase margin of at least 45 deg). The
-lowest margin is at 1.08 V and 0 C, about 2 deg below the highest.
+lowest margin is at 1.08 V and 0 C, about 1.6 deg below the highest.
 
 =========== ======= ======== ==================== ================== ======
 Corner      VDD (V) Temp (C) Unity gain (kHz)     Phase margin (deg) Status
 =========== ======= ======== ==================== ================== ======
-ss_hot      1.32    70       47.7                 84.0               met
-ff_cold     1.08    0        60.6                 83.2               met
-ss_bcs      1.08    0        58.3                 82.6               met
-ss_bcs      1.32    0        61.2                 83.8               met
-ss_bcs      1.08    70       47.6                 83.3               met
-ss_bcs      1.32    70       47.5                 84.3               met
-ff_wcs      1.08    0        60.9                 82.7               met
-ff_wcs      1.32    0        60.8                 83.7               met
-ff_wcs      1.08    70       44.9                 83.7               met
-ff_wcs      1.32    70       44.6                 84.5               met
+ss_hot      1.32    70       43.4                 85.5               met
+ff_cold     1.08    0        56.7                 84.7               met
+ss_bcs      1.08    0        55.6                 84.3               met
+ss_bcs      1.32    0        55.5                 85.2               met
+ss_bcs      1.08    70       43.3                 84.8               met
+ss_bcs      1.32    70       43.1                 85.7               met
+ff_wcs      1.08    0        57.0                 84.4               met
+ff_wcs      1.32    0        56.8                 85.4               met
+ff_wcs      1.08    70       40.9                 85.2               met
+ff_wcs      1.32    70       40.5                 85.9               met
 =========== ======= ======== ==================== ================== ======
 
 Comparator
@@ -215,8 +225,8 @@ the same bound.
 =========== ======= ======== ============= ============= ============ ============ ======
 Corner      VDD (V) Temp (C) Supply (nA)   Analog (nA)   Logic (nA)   VRECT (nA)   Status
 =========== ======= ======== ============= ============= ============ ============ ======
-ss_hot      1.32    70       1.47          0.93          0.54         0.004        met
-ff_cold     1.08    0        3.28          0.79          2.49         0.001        met
+ss_hot      1.32    70       1.33          0.91          0.41         0.004        met
+ff_cold     1.08    0        3.01          0.79          2.21         0.001        met
 =========== ======= ======== ============= ============= ============ ============ ======
 
 Not covered

@@ -379,9 +379,9 @@ error model with its curves simulated at the corner on the same netlists.
      - slow and fast Liberty, 5% derate
    * - Ramp core area
      -
-     - 53,324 um2
+     - 52,334 um2
      - layout
-     - 253.5 um by 210.4 um
+     - 253.0 um by 206.9 um
 
 Error budget
 ------------
@@ -468,7 +468,7 @@ Layout
 
 The ramp core (mirror array, bias, comparator, ramp capacitor and its reset
 switch) is drawn by layout/ramp_core.tcl from the kit's device generators and
-takes 53,324 um2 (253.5 um by 210.4 um). The mirror units form one
+takes 52,334 um2 (253.0 um by 206.9 um). The mirror units form one
 common-centroid array of 13 by 21 with a ring of dummies, with every trim leg
 symmetric about the centre, and the comparator's input pair is a
 cross-coupled quad with dummies. The core is clean in the kit's DRC, matches
