@@ -229,6 +229,23 @@ ss_hot      1.32    70       1.33          0.91          0.41         0.004     
 ff_cold     1.08    0        3.01          0.79          2.21         0.001        met
 =========== ======= ======== ============= ============= ============ ============ ======
 
+Wake from power-down
+~~~~~~~~~~~~~~~~~~~~
+
+Bench startup at VRECT of 1.6 V, row startup (within ±1 LSB), on the extracted
+ramp core with the logic co-simulated: the first start two clocks after pd
+falls, held through the wake time of 80 clocks, against a settled conversion.
+Both pairings read less than the locked corners, where ff_hot gives
++0.49 LSB. With a wake of 72 clocks (a separate build of the logic) they read
++0.11 and +0.09 LSB.
+
+============ ======= ======== ============ ============== ============ ======
+Corner       VDD (V) Temp (C) First code   Settled code   Error (LSB)  Status
+============ ======= ======== ============ ============== ============ ======
+ff_hot_low   1.08    70       70.242       70.202         +0.040       met
+ss_cold_high 1.32    0        87.059       87.038         +0.020       met
+============ ======= ======== ============ ============== ============ ======
+
 Not covered
 -----------
 

@@ -382,6 +382,15 @@ Linearity bench on the schematic core at 0 C
    run, and the schematic core has had no wire loads since it was drawn. Fix:
    the crossings run core_linearity on the extracted core, as its rows do.
 
+Linearity bench operating point at ss, 1.32 V and 0 C
+   With the follower bias, the operating point of core_linearity's eight
+   cores on the extracted netlist did not converge at ss_bcs, 1.32 V and 0 C.
+   ngspice fell back to a transient operating point, the first level's ramp
+   started 17 clocks late, and the bench read 0.43 LSB of INL. The core from
+   before the follower converged in the same deck. Fix: the bench puts a
+   1e13 Ohm shunt on every node, which takes 30 fA from the ramp. That pairing
+   then reads 0.030 LSB.
+
 Wake time
    The startup bench at ff_hot read +1.10 LSB with a wake of 64 clocks,
    +0.76 LSB with 72 and +0.49 LSB with 80, where the ramp is released 19.3,
