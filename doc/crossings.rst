@@ -55,13 +55,13 @@ deck and configuration at the start. The script exits with 1 when a run fails,
 misses a row or cannot run, or when a circuit, its deck or a configuration
 changes while it runs.
 
-The results below were made by ``make crossings`` on 2026-12-21 in 10 min 9 s of
-wall time (20 min 7 s of CPU time). The comparator simulated was
-circuit/comparator.spice at blob c8746e885112b1889327f7d14e77e41727af3853
-(``git hash-object``). Note that the ramp core's schematic carried no estimated
-wire loads at that time, because they had been taken out for the drawn core. At
-tt the 20 fF loads on vbp and vcp change the reference loop's phase margin by
-0.3 deg (83.2 deg with them, 83.5 deg without).
+The results below were made by ``make crossings`` on 2026-12-21 in 8 min 20 s of
+wall time (16 min 21 s of CPU time). core_linearity and startup were then run
+again alone, after the bench and the decks changed, in 5 min 19 s (10 min 23 s
+of CPU time) and 2 min 13 s (3 min 57 s of CPU time). The comparator simulated
+was circuit/comparator.spice at blob c8746e885112b1889327f7d14e77e41727af3853
+(``git hash-object``). The ramp core's schematic carries no estimated wire
+loads, because they were taken out for the drawn core.
 
 Results
 -------
@@ -190,29 +190,31 @@ ff_wcs      1.32    70       103.2             68.8         0.053         met
 Integrator and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench core_linearity, row comparator_delay_spread (within ±0.15 clock). The
-bench also prints the INL of the comparator edge times. Its row (at most
-0.75 LSB) belongs to the drawn ramp core's own limits, which
-signoff/ramp_adc.toml does not include, so signoff printed the INL without
+Bench core_linearity, row comparator_delay_spread (within ±0.15 clock), on the
+extracted ramp core. The bench also prints the INL of the comparator edge
+times. Its row (at most 0.75 LSB) belongs to the drawn ramp core's own limits,
+which signoff/ramp_adc.toml does not include, so signoff printed the INL without
 judging it. Every INL figure is below 0.05 LSB. The worst pairing is the slow
-transistors at 1.08 V and 0 C, where the comparator's delay changes most over
-the input range. The ramp top is the ramp's level 150 clocks after release. It
-follows the MIM capacitor's corner and has no row.
+transistors at 1.08 V and 0 C, where the comparator is slowest. The ramp top is
+the ramp's level 150 clocks after release. It follows the MIM capacitor's
+corner and has no row. These runs were made again alone (``make crossings
+CROSSINGS=core_linearity``) after the bench gained its node shunt (design
+failures, Linearity bench operating point at ss, 1.32 V and 0 C).
 
 =========== ======= ======== ======== ============= ============= ============= ============ ======
 Corner      VDD (V) Temp (C) INL      Delay spread  Delay at      Delay at      Ramp top (V) Status
                              (LSB)    (clock)       53 mV (ns)    0.30 V (ns)
 =========== ======= ======== ======== ============= ============= ============= ============ ======
-ss_hot      1.32    70       0.015    0.008         170.8         168.8         0.328        met
-ff_cold     1.08    0        0.009    -0.007        130.1         131.8         0.398        met
-ss_bcs      1.08    0        0.043    0.046         213.6         202.0         0.397        met
-ss_bcs      1.32    0        0.030    0.034         193.0         184.5         0.397        met
-ss_bcs      1.08    70       0.022    0.017         186.4         182.2         0.397        met
-ss_bcs      1.32    70       0.014    0.010         166.3         163.9         0.397        met
-ff_wcs      1.08    0        0.007    -0.009        130.8         133.0         0.328        met
-ff_wcs      1.32    0        0.003    -0.015        117.0         120.8         0.328        met
-ff_wcs      1.08    70       0.004    -0.022        80.3          85.8          0.328        met
-ff_wcs      1.32    70       0.006    -0.030        63.8          71.2          0.328        met
+ss_hot      1.32    70       0.012    -0.032        266.0         273.9         0.319        met
+ff_cold     1.08    0        0.011    -0.048        205.4         217.4         0.383        met
+ss_bcs      1.08    0        0.040    -0.002        296.5         297.0         0.382        met
+ss_bcs      1.32    0        0.030    -0.015        267.2         271.0         0.382        met
+ss_bcs      1.08    70       0.020    -0.023        283.1         288.8         0.381        met
+ss_bcs      1.32    70       0.014    -0.031        256.6         264.3         0.381        met
+ff_wcs      1.08    0        0.008    -0.049        210.4         222.7         0.320        met
+ff_wcs      1.32    0        0.008    -0.056        189.1         203.0         0.320        met
+ff_wcs      1.08    70       0.011    -0.056        152.8         166.8         0.319        met
+ff_wcs      1.32    70       0.014    -0.064        128.0         144.0         0.319        met
 =========== ======= ======== ======== ============= ============= ============= ============ ======
 
 Power-down
@@ -235,15 +237,16 @@ Wake from power-down
 Bench startup at VRECT of 1.6 V, row startup (within ±1 LSB), on the extracted
 ramp core with the logic co-simulated: the first start two clocks after pd
 falls, held through the wake time of 80 clocks, against a settled conversion.
-Both pairings read less than the locked corners, where ff_hot gives
-+0.49 LSB. With a wake of 72 clocks (a separate build of the logic) they read
-+0.11 and +0.09 LSB.
+Both pairings read less than the locked corner ff_hot. With the earlier decks,
+before the hold and the ramp were given their power-down level at the start,
+they read +0.04 and +0.02 LSB at 80 clocks and +0.11 and +0.09 LSB at 72
+clocks (a separate build of the logic).
 
 ============ ======= ======== ============ ============== ============ ======
 Corner       VDD (V) Temp (C) First code   Settled code   Error (LSB)  Status
 ============ ======= ======== ============ ============== ============ ======
-ff_hot_low   1.08    70       70.242       70.202         +0.040       met
-ss_cold_high 1.32    0        87.059       87.038         +0.020       met
+ff_hot_low   1.08    70       70.350       70.239         +0.111       met
+ss_cold_high 1.32    0        87.227       87.127         +0.099       met
 ============ ======= ======== ============ ============== ============ ======
 
 Not covered
