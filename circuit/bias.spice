@@ -23,7 +23,7 @@ xbcpark vbc pdn vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u p
 xcpsw cptop pd vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcptoppark cptop pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcpfollow cptop vbp vcp vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; thick oxide: its vgs tracks the cascodes' vsg
-xcpsink vcp vbn cpsource vss sg13_lv_nmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; about 25 nA settles the line within 1 us
+xcpsink vcp vbn cpsource vss sg13_lv_nmos w=1.2u l=10u as=0.41p ad=0.41p ps=3.08u pd=3.08u ; 9 to 16 nA over the corners with its degeneration
 xcpdegen cpsource pdn vss vss sg13_hv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; megohms, bounds the sink when vbn overshoots at wake
 xcppark vcp pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u ; cascodes rest on, mirrors off
 

@@ -90,8 +90,9 @@ Ports
      - in
      - one clock or longer, from two clocks after pd falls
      - rising edge starts a conversion, opens the sample phase and clears
-       done. A start within the wake time is held, and its conversion
-       begins when the wake time ends
+       done. A start within the wake time (80 clocks from the reset
+       release, which comes two clocks after pd falls) is held, and its
+       conversion begins when the wake time ends
    * - count_mode
      - in
      - tied low in the tag
@@ -238,12 +239,10 @@ Results
 
 The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (ss,
 wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
-Unless a row says otherwise, the figures come from the sign-off run of
-2026-12-21 started at 06:23 UTC (`signoff run signoff/ramp_adc.toml` and
-`signoff run signoff/ramp_core.toml`). The logic supply, power-down, logic
-bench and flow figures come from `signoff sim` runs of the logic_supply,
-powerdown, logic and flow benches on the same day, after the clock root of
-adc_ctrl became an inv_1. "Extracted" means the drawn ramp core's
+The figures come from the sign-off run of 2026-12-21 started at 11:20 UTC,
+which `.ci/run` made on a clean clone of commit 0fdea05 (`signoff run
+signoff/ramp_adc.toml` and `signoff run signoff/ramp_core.toml`). "Extracted"
+means the drawn ramp core's
 extracted netlist with the divider and sampler as schematics and the control
 logic as its synthesised gate netlist in Icarus. "Model" figures come from the
 error model with its curves simulated at the corner on the same netlists.
@@ -259,22 +258,22 @@ error model with its curves simulated at the corner on the same netlists.
      - Note
    * - Full-scale error after trim
      - ±2%
-     - +0.04, +0.03, +0.01%
+     - +0.07, +0.01, -0.07%
      - extracted
      - trim 16, 25 and 7, chosen at 1.2 V and 27 C
    * - Offset after calibration
      - ±1 LSB
-     - -0.20, +0.39, -0.14 LSB
+     - -0.08, +0.37, 0.00 LSB
      - extracted
      - offset code in eighths of an LSB
    * - INL over VRECT 1.0 to 2.2 V, after trim
      - 0.75 LSB
-     - 0.008, 0.017, 0.008 LSB
+     - 0.008, 0.017, 0.007 LSB
      - model
      -
    * - Smallest DNL, after trim
      - -0.5 LSB
-     - -0.0005, -0.0016, -0.0017 LSB
+     - -0.0008, -0.0013, -0.0018 LSB
      - model
      - no missing code
    * - Model code against transistor code at 1.1 and 2.1 V
@@ -294,24 +293,24 @@ error model with its curves simulated at the corner on the same netlists.
      - against floor(VRECT/17.5 mV) - 14
    * - Code error before trim, 1.0 to 2.2 V
      - ±16%
-     - +1.3 to +2.3, +11.7 to +14.0, -9.3 to -8.8%
+     - +1.3 to +2.3, +11.7 to +14.0, -11.6 to -9.0%
      - extracted
      - within the trim's reach
    * - Supply current while converting, at tt
      - 6 uA
-     - 5.44 uA, estimate (open)
+     - 5.33 uA, estimate (open)
      - extracted, routed logic
-     - analog blocks and VRECT 1.63 uA, logic 3.81 uA
+     - analog blocks and VRECT 1.62 uA, logic 3.71 uA
    * - Power-down current, clock running, ff_hot
      - 200 nA
      - 40.9 nA
      - schematic, routed logic
      - always-on cells 30.1 nA, gated logic 0.016 nA, analog 10.7 nA
-   * - First conversion 20 us after pd falls, 1.6 V
+   * - First conversion after pd falls, started two clocks after it, 1.6 V
      - ±1 LSB
-     - +0.83, +0.03, +3.91 LSB
+     - +0.08, +0.12, +0.53 LSB
      - extracted
-     - open at ff_hot
+     - begun when the wake time of 80 clocks ends
    * - Input-referred noise, estimate
      - 0.25 LSB rms
      - 0.048, 0.039, 0.053 LSB rms
@@ -319,12 +318,12 @@ error model with its curves simulated at the corner on the same netlists.
      - .noise on the comparator and kT/C
    * - Full-scale error before trim (stretch)
      - ±5%
-     - +0.02, +9.1, -9.2%
+     - +0.08, +9.1, -9.0%
      - extracted
      - missed at ss_cold and ff_hot
    * - Offset before calibration, against -14 LSB
      - ±4 LSB (stretch)
-     - +1.30, +1.52, +1.16 LSB
+     - +1.29, +1.53, +0.99 LSB
      - extracted
      -
    * - Comparator offset sigma, 30 samples (stretch)
@@ -344,7 +343,7 @@ error model with its curves simulated at the corner on the same netlists.
      -
    * - Reference follower phase margin
      - 45 deg
-     - 83.9, 82.7, 86.0 deg
+     - 85.2, 84.0, 86.4 deg
      - schematic
      -
    * - Held sample against 2/15 of VRECT
@@ -354,17 +353,17 @@ error model with its curves simulated at the corner on the same netlists.
      - before calibration
    * - Trimmed code at 2.2 V below 127
      - 4 LSB
-     - 14.0, 13.7, 14.7 LSB
+     - 13.9, 13.7, 14.4 LSB
      - extracted
      - project row
    * - Comparator delay at 53 mV less that at 0.30 V
      - ±0.15 clock
-     - -0.04, +0.004, -0.06 clock
+     - -0.04, +0.008, -0.06 clock
      - extracted
      - project row
    * - Ramp and comparator INL, drawn core
      - 0.75 LSB
-     - 0.011, 0.039, 0.021 LSB
+     - 0.013, 0.048, 0.014 LSB
      - extracted
      - signoff/ramp_core.toml
    * - Logic bench mismatches and unknown outputs
@@ -374,7 +373,7 @@ error model with its curves simulated at the corner on the same netlists.
      - RTL and routed netlist
    * - Routed logic: setup and hold slack, violations
      - 0 ns, 0 ns, 0
-     - +21.76 ns, +0.107 ns, 0
+     - +22.43 ns, +0.106 ns, 0
      - routed
      - slow and fast Liberty, 5% derate
    * - Ramp core area
@@ -400,23 +399,23 @@ comes from.
      - Figure
      - Handled by
    * - Ramp capacitor and mirror over the process corners
-     - +0.02, +9.1, -9.2% (untrimmed bench)
+     - +0.08, +9.1, -9.0% (untrimmed bench)
      - trim, ±16% in 1% steps
    * - Divider and sampler gain
      - held error moves 0.08 LSB from 1.0 to 2.2 V at tt (0.12%)
      - trim
    * - Comparator delay against the held level
-     - -0.06 to +0.004 clock from 53 mV to 0.30 V (under 0.1%)
+     - -0.06 to +0.008 clock from 53 mV to 0.30 V (under 0.1%)
      - trim
    * - Trim step and half-LSB production readings
      - up to 0.96% (model, synthetic parts)
      - left
    * - Drift to the corner's supply and temperature, with this part's
        quantisation
-     - +0.04, +0.03, +0.01% (trim bench)
+     - +0.07, +0.01, -0.07% (trim bench)
      - left
    * - Ramp and comparator nonlinearity
-     - INL 0.011 to 0.039 LSB (core_linearity)
+     - INL 0.013 to 0.048 LSB (core_linearity)
      - left, under 0.06%
 
 .. list-table:: Offset, limit ±1 LSB after calibration
@@ -430,7 +429,7 @@ comes from.
      - -14 LSB
      - offset code
    * - Comparator delay, ramp release and held error at trim 16
-     - +1.16 to +1.52 LSB against -14 LSB (untrimmed bench)
+     - +0.99 to +1.53 LSB against -14 LSB (untrimmed bench)
      - offset code
    * - Comparator mismatch
      - 1.27 mV sigma, 0.54 LSB at the hold
@@ -440,7 +439,7 @@ comes from.
      - left
    * - Drift to the corner's supply and temperature, with this part's
        quantisation
-     - -0.20, +0.39, -0.14 LSB (trim bench)
+     - -0.08, +0.37, 0.00 LSB (trim bench)
      - left
    * - Noise
      - 0.053 LSB rms at worst (noise bench, estimate)
@@ -451,17 +450,19 @@ Supply current
 
 The whole-converter benches run the control logic in Icarus, because ngspice
 stops with "timestep too small" on logic built from the kit's cells (design
-failures, Control logic). The analog blocks and VRECT draw 1.63 uA at tt and
-1.6 V in the convert bench. The logic's share comes from a transistor run of
-the routed adc_ctrl with its always-on cells alone (bench/logic_supply.spice),
-which runs clean over the first 8 clocks from the start edge under gear
-integration with reltol=1e-5. The logic draws 0.95 pC a clock there, 3.81 uA
-at 4 MHz, and the counter and the clock tree switch on every clock of a
-conversion, so this stands for the whole conversion. The estimate of the
-supply current at tt and 1.6 V is then 1.63 + 3.81 = 5.44 uA, against the
-limit of 6 uA. The supply_current row stays open in signoff/pending, with the
-three settings that were tried to carry a whole conversion recorded in the
-design failures.
+failures, Control logic). The analog blocks and VRECT draw 1.62 uA at tt
+and 1.6 V in the convert bench. The logic's share comes from a transistor run
+of the routed adc_ctrl with its always-on cells alone
+(bench/logic_supply.spice), under gear integration with reltol=1e-5 and steps
+of at most 1 ns. Its start comes within the wake time, so the 8 clocks after
+the start edge run the wake count with the start held, and the 8-bit count
+advances on every clock as it does in a conversion. The logic draws
+0.93 pC a clock there, 3.71 uA at 4 MHz. The estimate of the supply
+current at tt and 1.6 V is then 1.62 + 3.71 = 5.33 uA, against
+the limit of 6 uA. It takes these 8 clocks to stand for every clock of a
+conversion, which no run has shown yet. The supply_current row stays open in
+signoff/pending, with the three settings that were tried to carry a whole
+conversion recorded in the design failures.
 
 Layout
 ------
@@ -474,7 +475,7 @@ symmetric about the centre, and the comparator's input pair is a
 cross-coupled quad with dummies. The core is clean in the kit's DRC, matches
 its schematic in LVS, and its extracted netlist is what the benches simulate.
 The control logic is placed and routed by the stock OpenROAD flow (flow/,
-scripts/flow.sh) on a die of 94.1 um by 94.1 um.
+scripts/flow.sh) on a die of 95.9 um by 95.9 um.
 
 .. figure:: ramp_core_layout.png
 
@@ -496,14 +497,10 @@ Linearity
 Open items
 ----------
 
-Two rows of the specification are not met and stand in signoff/pending with
-their figures:
+Rows of the specification that are not met or not built stand in
+signoff/pending with their figures:
 
 - supply_current has no figure from a whole transistor conversion (see Supply
   current above).
-- startup misses at ff_hot, where the first conversion 20 us after pd falls
-  reads +3.91 LSB. When pd falls the reference loop swings the mirror's gate
-  line low, the cascode gate line is pulled down, and the mirror drains
-  recharge from their own units. The drawn trim legs carry more wiring per
-  unit than the reference leg, so the ramp is 6% slow in the first
-  conversion. The schematic core reads -0.14 LSB.
+- sense_conversion_typical and sense_conversion_corners belong to the sense
+  channel, which is not built yet.

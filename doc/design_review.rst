@@ -56,14 +56,14 @@ named, from the run given.
        line. Its loop margin is above 80 degrees at every corner. Settling to
        0.3% takes 25 to 27 us, which moves a conversion started after 20 us by
        about 0.1 LSB.
-     - Rows startup (at 1.6 V) and reference_loop. The sign-off run of 2026-12-20 gave -0.10, -0.06 and
-       -0.12 LSB for startup and 83, 82 and 85 degrees of margin at tt,
-       ss_cold and ff_hot (schematic). With the extracted ramp core the
-       startup row reads +0.81, +0.03 and +3.91 LSB, and is open at ff_hot
-       because at wake the cascode gate line is pulled down, the mirror
-       drains recharge from their own units, and the drawn trim legs carry
-       more wiring per unit than the reference leg (design failures, Ramp
-       core layout).
+     - Rows startup (at 1.6 V) and reference_loop. The sign-off run of
+       2026-12-20 gave -0.10, -0.06 and -0.12 LSB for startup on the
+       schematic. The extracted core then read +0.81, +0.03 and +3.91 LSB,
+       because at wake the cascode gate line was pulled down and the drawn
+       trim drains recharged from their own units (W2). The sign-off run of
+       2026-12-21 started at 11:20 UTC (0fdea05, extracted core, first start
+       two clocks after pd falls) gives +0.08, +0.12 and +0.53 LSB for startup
+       and 85.2, 84.0 and 86.4 degrees of margin at tt, ss_cold and ff_hot.
    * - R4 Power-down current over 200 nA
      - A clock gate cell and flip-flops on the running clock, decap fill and
        subthreshold leakage at 70 C exceed the limit.
@@ -225,7 +225,9 @@ named, from the run given.
        unpowered n-well and lifts the rail to about 0.7 V.
      - high
      - The design already clamps to vss only (G1), and the plan now says so.
-     - Row powerdown_current at ff_hot, and the logic reset test. Closed.
+     - Row powerdown_current at ff_hot: 40.9 nA in the sign-off run of
+       2026-12-21 started at 11:20 UTC (0fdea05, schematic, routed logic).
+       The logic reset test: 0 unknown outputs. Closed.
    * - W2 A start soon after wake converts during the surge
      - A start is accepted two clocks after pd falls. At ff_hot a start at
        0.5 us releases the ramp at about 3.5 us, while vbp is 150 mV low and
@@ -237,9 +239,13 @@ named, from the run given.
        gate line is driven by a follower from vbp, so the mirror drains keep
        their level at wake (design failures, First conversion late on the
        drawn core).
-     - Row startup, its first start two clocks after pd falls, and the logic
-       bench's starts inside, at and after the end of the wake time and its
-       power-downs during the wake count. Closed.
+     - Row startup, its first start two clocks after pd falls: +0.08, +0.12
+       and +0.53 LSB at tt, ss_cold and ff_hot, and +0.11 and +0.10 LSB at the
+       crossings ff at 1.08 V and 70 C and ss at 1.32 V and 0 C (sign-off run
+       of 2026-12-21 started at 11:20 UTC on 0fdea05, and doc/crossings.rst,
+       extracted core). The logic bench's starts inside, at and after the end
+       of the wake time and its power-downs during the wake count: 0 failures
+       and 0 unknown outputs on the RTL and the routed netlist. Closed.
    * - W3 A clock gate at the always-on NAND2 would never release reset
      - The reset synchroniser is clocked by that NAND2. With reset_n low the
        sequence's enable is low, so the reset flip-flops see no edge and every

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry records a failure met while building ramp_adc, its cause and its fix.
-Figures are from schematic runs at the corner named.
+Figures are from schematic runs at the corner named, unless an entry names the
+extracted core.
 
 Control logic
 -------------
@@ -198,7 +199,8 @@ Cascode bias collapse at start-up
    A single dense diode for vcp went into strong inversion in the start-up
    surge, pulled vcp to 0 V, and took charge from the pin when it recovered.
    Fix: a stacked replica. The ss_cold error 20 us after power-down fell from
-   3.0% to 1.4%.
+   3.0% to 1.4%. The replica has since given way to a follower (First
+   conversion late on the drawn core).
 
 Power-down leakage of the bias
    The bias drew 43 nA at ff_hot. Cause: long-channel NMOS sinks leak about
@@ -358,8 +360,10 @@ First conversion late on the drawn core
    device on pdn, so a vbn overshoot cannot pull vcp far down. The replica
    stack and its four drop units in the array are gone. The probe read +0.53,
    +0.08 and +0.09 LSB at ff_hot, tt and ss_cold, and the startup bench +0.49,
-   +0.04 and -0.04 LSB. The mirrors keep 0.29 to 0.30 V across them at every
-   corner.
+   +0.04 and -0.04 LSB in `signoff sim` runs. In the sign-off run of 0fdea05,
+   after the decks gave the hold and the ramp their power-down level at the
+   start, it reads +0.53, +0.08 and +0.12 LSB at ff_hot, tt and ss_cold. The
+   mirrors keep 0.29 to 0.30 V across them at every corner.
 
 Drawn follower too wide
    The first draw of that fix had eight 0.15 um sinks and a thin-oxide

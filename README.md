@@ -15,29 +15,29 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 06:23 UTC (`signoff run` on both configurations). The flow, logic, power-down and logic supply figures come from `signoff sim` runs of the flow, logic, powerdown and logic_supply benches on the same day, after the clock root of adc_ctrl became an inv_1 (doc/failures.rst). "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
+The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 11:20 UTC, which `.ci/run` made on a clean clone of commit 0fdea05 (`signoff run` on both configurations). "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
 
 | Figure | Limit | tt, ss_cold, ff_hot | Source |
 |---|---|---|---|
-| Full-scale error after trim | ±2% | +0.04, +0.03, +0.01% | extracted |
-| Offset after calibration | ±1 LSB | -0.20, +0.39, -0.14 LSB | extracted |
-| INL over VRECT 1.0 to 2.2 V, after trim | 0.75 LSB | 0.008, 0.017, 0.008 LSB | model |
-| Smallest DNL, after trim | -0.5 LSB | -0.0005, -0.0016, -0.0017 LSB | model |
+| Full-scale error after trim | ±2% | +0.07, +0.01, -0.07% | extracted |
+| Offset after calibration | ±1 LSB | -0.08, +0.37, 0.00 LSB | extracted |
+| INL over VRECT 1.0 to 2.2 V, after trim | 0.75 LSB | 0.008, 0.017, 0.007 LSB | model |
+| Smallest DNL, after trim | -0.5 LSB | -0.0008, -0.0013, -0.0018 LSB | model |
 | Model against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0, 0, 0 LSB | model, extracted |
 | Conversion time at 2.2 V | 40 us | 35.7, 38.5, 32.7 us | extracted |
-| Supply current while converting, tt | 6 uA | 5.44 uA estimate (open) | extracted and routed logic |
+| Supply current while converting, tt | 6 uA | 5.33 uA estimate (open) | extracted and routed logic |
 | Power-down current, ff_hot | 200 nA | 40.9 nA | schematic, routed logic |
-| First conversion 20 us after pd falls | ±1 LSB | +0.83, +0.03, +3.91 LSB (open at ff_hot) | extracted |
+| First conversion after pd falls, started two clocks after it | ±1 LSB | +0.08, +0.12, +0.53 LSB | extracted |
 | Input-referred noise (estimate) | 0.25 LSB rms | 0.048, 0.039, 0.053 LSB rms | schematic |
-| Full-scale error before trim (stretch) | ±5% | +0.02, +9.1, -9.2% | extracted |
+| Full-scale error before trim (stretch) | ±5% | +0.08, +9.1, -9.0% | extracted |
 | Comparator offset sigma (stretch) | 3 mV | 1.27, 1.27, 1.25 mV | schematic |
 | Logic bench mismatches, unknown outputs | 0 | 0, 0 | Icarus, RTL and routed |
-| Routed logic setup and hold slack, violations | 0 ns, 0 ns, 0 | +21.76 ns, +0.107 ns, 0 | routed |
+| Routed logic setup and hold slack, violations | 0 ns, 0 ns, 0 | +22.43 ns, +0.106 ns, 0 | routed |
 | Ramp core area | | 52,334 um2 | layout |
 
-Two rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, and its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 3.81 uA over the first 8 clocks of a conversion (bench/logic_supply.spice). The first conversion after power-down misses at ff_hot. Both are written up with their attempts in doc/failures.rst. The block benches were also run once at the crossing corners, outside CI (doc/crossings.rst).
+Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, and its estimate adds the analog blocks' 1.62 uA from the convert bench to the routed logic's 3.71 uA over 8 clocks after a start (bench/logic_supply.spice). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 80 s of CPU with the extracted core. The sign-off runs took 6 minutes (signoff/ramp_core.toml) and 27 minutes (signoff/ramp_adc.toml) of wall time side by side on 8 cores.
+One tt conversion at 1.6 V takes 67 s of CPU with the extracted core (`signoff sim` of the convert bench alone). `.ci/run` on a clean clone of 0fdea05, with an empty HOME, took 27 min 16 s of wall time and 108 CPU minutes (105 min 49 s user, 2 min 10 s system, printed by the script's closing `times`) on 8 cores, with the sign-off of signoff/ramp_adc.toml taking 23 minutes of it. The benches that cost most were trim (about 17 minutes summed over its runs), agreement (12), ramp_trim (11), logic_supply (10) and convert (10), from the times of their run folders.
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice.
 
@@ -55,15 +55,17 @@ adc_ctrl is placed and routed alone by the stock OpenROAD flow (OpenROAD-flow-sc
 
 The kit's fanout limit of 8 holds on the clock tree too (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells. The flow's clock tree synthesis copies the hand-placed clock_driver inverter next to every flip-flop and drives the copies from a tree of five sg13g2_buf_2, so the clock root is the smallest inverter (doc/failures.rst).
 
+The results below come from `make flow` in the CI run on 0fdea05.
+
 | Result | Value |
 |---|---|
-| Worst setup slack, slow and fast | +21.762 ns, +22.485 ns (both on the 25 ns bound of the clear of start_seen by reset_n) |
-| Worst hold slack, slow and fast | +0.397 ns, +0.107 ns |
+| Worst setup slack, slow and fast | +22.433 ns, +22.772 ns |
+| Worst hold slack, slow and fast | +0.388 ns, +0.106 ns |
 | Router violations | 0 |
-| Die, core | 94.1 um by 94.1 um, 3,320 um2 |
-| Utilisation after routing, fill excluded | 78% (65% set at the floorplan) |
-| Cells | 178, of which 22 flip-flops, 29 sg13g2_inv_1 at the clock root with 5 sg13g2_buf_2 above them, and 3 hold buffers, and 135 fill cells |
-| Run time of `make flow` | 138 s of wall time, 164 CPU seconds |
+| Die, design area | 95.9 um by 95.9 um, 2,754 um2 of cells |
+| Utilisation after routing, fill excluded | 80% (65% set at the floorplan) |
+| Cells | 198, of which 23 flip-flops, 22 copies of the clock root inverter and 2 load inverters under 5 sg13g2_buf_2, and 5 hold buffers, and 139 fill cells |
+| Run time of the flow's steps | 68 s (step table of build/flow/flow.log) |
 
 ## Logic verification
 
@@ -121,7 +123,7 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 | vdd, vdd_logic, vss | supply | 1.08 to 1.32 V | analog blocks, control logic, ground |
 | iref | in | 10 nA, sunk by the tag | reference current, drawn from a PMOS mirror |
 | clk | in | 4 MHz, VDD levels | conversion clock |
-| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once. A start within the wake time is held, and its conversion begins when the wake time ends |
+| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once. A start within the wake time (80 clocks from the reset release, which comes two clocks after pd falls) is held, and its conversion begins when the wake time ends |
 | count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
 | pd | in | high = power-down | switches the logic's rail off, clamps its outputs to their idle levels, gates the clock and opens every bias path |
 | trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
