@@ -109,7 +109,7 @@ The logic benches alone, printing the figures that sign-off reads:
 
     make logic-bench
 
-`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 15 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone.
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone.
 
 ## Sign-off
 
