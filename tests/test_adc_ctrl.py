@@ -55,7 +55,7 @@ def test_wake_time_agrees_with_model():
     assert wake_time(logic.RTL) == wake_time(MODEL)
 
 
-# the wake time is to be lowered, so the RTL and the benches run at other values too
+# the RTL and the benches hold at other wake times too
 @pytest.mark.parametrize("clocks", [8, 33])
 @pytest.mark.parametrize("bench", sorted(logic.BENCHES))
 def test_rtl_other_wake_times(tmp_path, monkeypatch, bench, clocks):
