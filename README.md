@@ -37,7 +37,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 
 Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, and its estimate adds the analog blocks' 1.62 uA from the convert bench to the routed logic's 3.71 uA over 8 clocks after a start (bench/logic_supply.spice). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 67 s of CPU with the extracted core (`signoff sim` of the convert bench alone). `.ci/run` on a clean clone of 0fdea05, with an empty HOME, took 27 min 16 s of wall time and 108 CPU minutes (105 min 49 s user, 2 min 10 s system, printed by the script's closing `times`) on 8 cores (Intel Xeon at 2.0 GHz), with the sign-off of signoff/ramp_adc.toml taking 23 minutes of it. The benches that cost most were trim (about 17 minutes summed over its runs), agreement (12), ramp_trim (11), logic_supply (10) and convert (10), from the times of their run folders.
+One tt conversion at 1.6 V takes 67 s of CPU with the extracted core (`signoff sim` of the convert bench alone). `.ci/run` on a clean clone of 0fdea05, with an empty HOME, took 27 min 16 s of wall time and 108 CPU minutes (105 min 49 s user, 2 min 10 s system, printed by the script's closing `times`) on 8 cores (Intel Xeon at 2.0 GHz), with the sign-off of signoff/ramp_adc.toml taking 23 minutes of it. The same script on a clean clone of 508cbd5, which changes only documents and comments, took 33 min 7 s and 130 CPU minutes on the same machine later that day, so its times spread by about a fifth from run to run. The benches that cost most were trim (about 17 minutes summed over its runs), agreement (12), ramp_trim (11), logic_supply (10) and convert (10), from the times of their run folders.
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice.
 
