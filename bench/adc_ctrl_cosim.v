@@ -7,7 +7,7 @@ module adc_ctrl_cosim (
     output [0:11] out
 );
 
-  wire clk_n, reset_n, hold_release, ramp_run;
+  wire clk_logic, reset_n, hold_release, ramp_run;
   wire [6:0] code;
 
   logic_always_on always_on (
@@ -15,14 +15,14 @@ module adc_ctrl_cosim (
       .pd(in[2]),
       .hold_release(hold_release),
       .ramp_run(ramp_run),
-      .clk_n(clk_n),
+      .clk_logic(clk_logic),
       .reset_n(reset_n),
       .hold_clear(out[2]),
       .ramp_reset(out[3])
   );
 
   adc_ctrl logic_under_test (
-      .clk_n(clk_n),
+      .clk_logic(clk_logic),
       .reset_n(reset_n),
       .start(in[1]),
       .count_mode(in[3]),

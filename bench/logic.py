@@ -38,22 +38,29 @@ class Result:
 
 def rtl_power_loss(source):
     # every register assigned in the rtl goes unknown
-    names = sorted(set(re.findall(r"^\s*(\w+)\s*<=", Path(source).read_text(), flags=re.M)))
+    pattern = r"(?:^|\)|\belse)\s*(\w+)(?:\[[^\]]*\])?\s*<="
+    names = sorted(set(re.findall(pattern, Path(source).read_text(), flags=re.M)))
     if not names:
         raise BenchError(f"no registers found in {source}")
-    return [f"force dut.{name} = 'x; release dut.{name};" for name in names]
+    lines = [f"force dut.{name} = 'x; release dut.{name};" for name in names]
+    return lines + cell_power_loss(source, "sg13g2_lgcp_1")
 
 
-def netlist_power_loss(source):
-    # a change of a kit flip-flop's notifier sets its state unknown
-    names = re.findall(r"^\s*sg13g2_df\w+\s+(\S+)\s*\(", Path(source).read_text(), flags=re.M)
-    if not names:
-        raise BenchError(f"no flip-flops found in {source}")
+def cell_power_loss(source, pattern):
+    # a change of a kit cell's notifier sets its state unknown
+    names = re.findall(rf"^\s*{pattern}\s+(\S+)\s*\(", Path(source).read_text(), flags=re.M)
     lines = []
     for name in names:
         path = f"dut.{name} " if name.startswith("\\") else f"dut.{name}"
         lines.append(f"{path}.notifier = ({path}.notifier === 1'b1) ? 1'b0 : 1'b1;")
     return lines
+
+
+def netlist_power_loss(source):
+    flops = cell_power_loss(source, r"sg13g2_df\w+")
+    if not flops:
+        raise BenchError(f"no flip-flops found in {source}")
+    return flops + cell_power_loss(source, "sg13g2_lgcp_1")
 
 
 def read_log(path):

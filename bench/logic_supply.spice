@@ -16,10 +16,10 @@ rpd pd_s pd 1k
 vcount count_mode 0 0
 vcmp cmp 0 0
 
-xctrl clk_n reset_n start count_mode cmp divider_en sample hold_release ramp_run
+xctrl clk_logic reset_n start count_mode cmp divider_en sample hold_release ramp_run
 + code0 code1 code2 code3 code4 code5 code6 done gated 0 adc_ctrl
 xpower clk pd hold_release ramp_run divider_en sample code0 code1 code2 code3
-+ code4 code5 code6 done clk_n reset_n hold_clear ramp_reset gated vdd_logic 0 logic_power
++ code4 code5 code6 done clk_logic reset_n hold_clear ramp_reset gated vdd_logic 0 logic_power
 cl0 code0 0 5f
 cl1 code1 0 5f
 cl2 code2 0 5f

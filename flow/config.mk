@@ -22,9 +22,8 @@ export DONT_USE_CELLS += sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 export CORE_UTILIZATION = 65
 export PLACE_DENSITY    = 0.75
 
-# Liberty limits fanout to 8, clock nets included
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# no clock tree under the clock gates
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/cts.tcl
 
 # routing grid on the cells' pitch
 export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl

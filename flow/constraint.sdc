@@ -1,13 +1,13 @@
 current_design adc_ctrl
 
-# clock from the always-on clock gate
+# clock from the always-on clock gate and its inverter
 set clk_period 250.0
-create_clock -name clk -period $clk_period [get_ports clk_n]
+create_clock -name clk -period $clk_period [get_ports clk_logic]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # drivers and loads
-set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y [get_ports clk_n]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk_logic]
 set_driving_cell -lib_cell sg13g2_dfrbp_1 -pin Q [get_ports reset_n]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {start cmp count_mode}]
 set_load 0.02 [all_outputs]
@@ -28,7 +28,8 @@ set_false_path -hold -from $async_inputs
 
 # start
 # start clocks start_seen, which opens the sample phase at the edge itself. Its crossings
-# into the clk_n registers (start_meta) and back (the clear from sample_end and reset_n)
+# into the clk registers and clock gates (start_meta, the main and sequence gates' enables)
+# and back (the clear from sample_end and reset_n)
 # get the same bound as the other asynchronous inputs. Outputs that start_seen drives
 # directly also carry the 50 ns output delay below, so their bound is raised by that much.
 create_clock -name start -period $clk_period [get_ports start]
@@ -39,11 +40,11 @@ set_false_path -hold -from [get_clocks start] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks start]
 
 # reset release
-# reset_n leaves the always-on synchroniser on the rising edge of clk_n, half a clock
-# before the registers clocked on clk_n falling. Recovery and removal are timed from
-# that edge with the flip-flop's clock-to-output as the input delay.
-set_input_delay -max 2.0 -clock clk [get_ports reset_n]
-set_input_delay -min 0.1 -clock clk [get_ports reset_n]
+# reset_n leaves the always-on synchroniser on the falling edge of clk_logic, half a clock
+# before the registers' rising edge. Recovery and removal are timed from that edge with
+# the flip-flop's clock-to-output as the input delay.
+set_input_delay -max 2.0 -clock clk -clock_fall [get_ports reset_n]
+set_input_delay -min 0.1 -clock clk -clock_fall [get_ports reset_n]
 
 # outputs
 # the analog switches and the host's latch act on levels, so a fifth of the period is

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module adc_ctrl (
-    input  logic       clk_n,
+    input  logic       clk_logic,
     input  logic       reset_n,
     input  logic       start,
     input  logic       count_mode,
@@ -26,26 +26,61 @@ module adc_ctrl (
   localparam int WAKE = 80;
   localparam logic signed [7:0] WAKE_FIRST = 1 - WAKE;
 
-  logic clk_core;
+  logic clk_main, clk_start, clk_sequence, clk_upper, clk_fall;
+  logic run_clock, start_changes, sequence_changes, upper_changes, fall_clock;
 
-  logic start_seen, sample_end, sample_open;
+  logic start_seen, sample_open, seen_clear;
   logic start_meta, start_sync;
   logic cmp_rise_meta, cmp_rise_sync;
   logic cmp_fall_meta, cmp_fall_sync;
-  logic awake, running, ramping, dividing, half_mode, half_step, done_reg;
+  logic awake, running, ramping, dividing, sample_end, half_mode, half_step, done_reg;
   logic signed [7:0] count;
 
-  logic seen_clear;
+  logic start_meta_next, start_sync_next;
+  logic awake_next, running_next, ramping_next, dividing_next, sample_end_next;
+  logic half_mode_next, half_step_next, done_next;
+  logic signed [7:0] count_next;
+
   logic stop;
   logic [7:0] half_count;
 
-  // clock root
-  // The flow's clock tree synthesis copies this inverter next to every
-  // flip-flop and drives the copies from its buffer tree, so it is the
-  // smallest inverter. An inv_8 here, copied 24 times, drew 1.9 pC a clock.
-  sg13g2_inv_1 clock_driver (
-      .Y(clk_core),
-      .A(clk_n)
+  // clock gates
+  // The main gate runs from a start edge until done has risen and through the
+  // wake count, and stops in reset and in idle. The gates below it take the
+  // main clock and are enabled when their registers change. The main and start
+  // gates' enables follow start_seen, which is asynchronous, so their latches
+  // can resolve late. On such an edge only start_meta has an input that
+  // differs from its state, and it is the first stage of a synchroniser.
+  assign run_clock = reset_n & (~awake | running | start_changes | sequence_changes);
+
+  sg13g2_lgcp_1 main_gate (
+      .GCLK(clk_main),
+      .CLK(clk_logic),
+      .GATE(run_clock)
+  );
+
+  sg13g2_lgcp_1 start_gate (
+      .GCLK(clk_start),
+      .CLK(clk_main),
+      .GATE(start_changes)
+  );
+
+  sg13g2_lgcp_1 sequence_gate (
+      .GCLK(clk_sequence),
+      .CLK(clk_main),
+      .GATE(sequence_changes)
+  );
+
+  sg13g2_lgcp_1 upper_gate (
+      .GCLK(clk_upper),
+      .CLK(clk_main),
+      .GATE(upper_changes)
+  );
+
+  sg13g2_lgcp_1 fall_gate (
+      .GCLK(clk_fall),
+      .CLK(clk_main),
+      .GATE(fall_clock)
   );
 
   // start capture
@@ -62,35 +97,96 @@ module adc_ctrl (
     if (seen_clear) start_seen <= 1'b0;
     else            start_seen <= 1'b1;
 
-  always_ff @(posedge clk_core or negedge reset_n)
-    if (!reset_n) begin
-      start_meta <= 1'b0;
-      start_sync <= 1'b0;
-    end else begin
-      start_meta <= sample_open;
-      start_sync <= start_meta;
-    end
-
   // comparator synchronisers, rising and falling clock edges
-  always_ff @(posedge clk_core or negedge reset_n)
+  // the falling pair runs in count mode only
+  assign fall_clock = running & half_mode;
+
+  always_ff @(posedge clk_main or negedge reset_n)
     if (!reset_n) begin
       cmp_rise_meta <= 1'b0;
       cmp_rise_sync <= 1'b0;
-      cmp_fall_sync <= 1'b0;
     end else begin
       cmp_rise_meta <= cmp;
       cmp_rise_sync <= cmp_rise_meta;
-      cmp_fall_sync <= cmp_fall_meta;
     end
 
-  always_ff @(negedge clk_core or negedge reset_n)
+  always_ff @(negedge clk_fall or negedge reset_n)
     if (!reset_n) cmp_fall_meta <= 1'b0;
     else          cmp_fall_meta <= cmp;
+
+  always_ff @(posedge clk_fall or negedge reset_n)
+    if (!reset_n) cmp_fall_sync <= 1'b0;
+    else          cmp_fall_sync <= cmp_fall_meta;
 
   // sequence and count
   assign stop = ramping && (cmp_rise_sync || (half_mode && cmp_fall_sync));
 
-  always_ff @(posedge clk_core or negedge reset_n)
+  always_comb begin
+    start_meta_next = sample_open;
+    start_sync_next = start_meta;
+    awake_next      = awake;
+    running_next    = running;
+    ramping_next    = ramping;
+    dividing_next   = dividing;
+    sample_end_next = 1'b0;
+    half_mode_next  = half_mode;
+    half_step_next  = half_step;
+    done_next       = done_reg;
+    count_next      = count;
+
+    // wake count
+    // The count runs up from 1 - WAKE and stops at 0, so the code reads 0
+    // throughout, and awake rises on the clock after it.
+    if (!awake) begin
+      if (count[7]) count_next = count + 8'sd1;
+      else          awake_next = 1'b1;
+    end else if (!running) begin
+      if (ramping) begin
+        ramping_next = 1'b0;
+        done_next    = 1'b1;
+      end else if (start_sync) begin
+        running_next   = 1'b1;
+        dividing_next  = 1'b1;
+        half_mode_next = count_mode;
+        half_step_next = 1'b0;
+        done_next      = 1'b0;
+        count_next     = FIRST_COUNT;
+      end
+    end else if (stop) begin
+      // done follows one clock later, so the code is settled when it rises
+      running_next   = 1'b0;
+      half_step_next = !cmp_rise_sync;
+    end else begin
+      count_next = count + 8'sd1;
+      // without a comparator edge the counter stops as it reaches 127
+      if (ramping && count == FULL_COUNT - 8'sd1) running_next = 1'b0;
+      if (count == SAMPLE_LAST) sample_end_next = 1'b1;
+      if (count == RESET_LAST) begin
+        dividing_next = 1'b0;
+        ramping_next  = 1'b1;
+      end
+    end
+  end
+
+  assign start_changes = (start_meta_next ^ start_meta) | (start_sync_next ^ start_sync);
+
+  assign sequence_changes =
+      (awake_next ^ awake) | (running_next ^ running) | (ramping_next ^ ramping) |
+      (dividing_next ^ dividing) | (sample_end_next ^ sample_end) |
+      (half_mode_next ^ half_mode) | (half_step_next ^ half_step) | (done_next ^ done_reg);
+
+  assign upper_changes = count_next[7:2] != count[7:2];
+
+  always_ff @(posedge clk_start or negedge reset_n)
+    if (!reset_n) begin
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+    end else begin
+      start_meta <= start_meta_next;
+      start_sync <= start_sync_next;
+    end
+
+  always_ff @(posedge clk_sequence or negedge reset_n)
     if (!reset_n) begin
       awake      <= 1'b0;
       running    <= 1'b0;
@@ -100,42 +196,25 @@ module adc_ctrl (
       half_mode  <= 1'b0;
       half_step  <= 1'b0;
       done_reg   <= 1'b0;
-      count      <= WAKE_FIRST;
     end else begin
-      sample_end <= 1'b0;
-      // wake count
-      // The count runs up from 1 - WAKE and stops at 0, so the code reads 0
-      // throughout, and awake rises on the clock after it.
-      if (!awake) begin
-        if (count[7]) count <= count + 8'sd1;
-        else          awake <= 1'b1;
-      end else if (!running) begin
-        if (ramping) begin
-          ramping  <= 1'b0;
-          done_reg <= 1'b1;
-        end else if (start_sync) begin
-          running   <= 1'b1;
-          dividing  <= 1'b1;
-          half_mode <= count_mode;
-          half_step <= 1'b0;
-          done_reg  <= 1'b0;
-          count     <= FIRST_COUNT;
-        end
-      end else if (stop) begin
-        // done follows one clock later, so the code is settled when it rises
-        running   <= 1'b0;
-        half_step <= !cmp_rise_sync;
-      end else begin
-        count <= count + 8'sd1;
-        // without a comparator edge the counter stops as it reaches 127
-        if (ramping && count == FULL_COUNT - 8'sd1) running <= 1'b0;
-        if (count == SAMPLE_LAST) sample_end <= 1'b1;
-        if (count == RESET_LAST) begin
-          dividing <= 1'b0;
-          ramping  <= 1'b1;
-        end
-      end
+      awake      <= awake_next;
+      running    <= running_next;
+      ramping    <= ramping_next;
+      dividing   <= dividing_next;
+      sample_end <= sample_end_next;
+      half_mode  <= half_mode_next;
+      half_step  <= half_step_next;
+      done_reg   <= done_next;
     end
+
+  // the two low bits change on most counting clocks, the upper six on every fourth
+  always_ff @(posedge clk_main or negedge reset_n)
+    if (!reset_n) count[1:0] <= WAKE_FIRST[1:0];
+    else          count[1:0] <= count_next[1:0];
+
+  always_ff @(posedge clk_upper or negedge reset_n)
+    if (!reset_n) count[7:2] <= WAKE_FIRST[7:2];
+    else          count[7:2] <= count_next[7:2];
 
   // outputs, every one low while idle or reset
   // hold_release and ramp_run are inverted on the always-on rail, because a

@@ -4,7 +4,9 @@
 usage: flow_figures.py --route 5_2_route.log --corner slow=REPORT --corner fast=REPORT
 
 A corner report holds OpenSTA's `report_worst_slack -max` and `-min` lines.
-The worst setup and hold slack are taken over every corner given.
+The worst setup and hold slack are taken over every corner given. Each report
+also holds the pins that break the slew, capacitance or fanout limits, after a
+line "design rule violators", and those are added up over the corners.
 """
 
 import argparse
@@ -14,6 +16,7 @@ import sys
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.M)
+DESIGN_RULES = "design rule violators"
 
 
 class ReportError(Exception):
@@ -38,6 +41,19 @@ def read_slacks(text, source):
     return found["max"], found["min"]
 
 
+def read_design_rules(text, source):
+    lines = text.splitlines()
+    starts = [n for n, line in enumerate(lines) if line.strip() == DESIGN_RULES]
+    if len(starts) != 1:
+        raise ReportError(f"{source}: {len(starts)} lines '{DESIGN_RULES}', expected one")
+    count = 0
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("worst slack"):
+            break
+        count += line.rstrip().endswith("(VIOLATED)")
+    return count
+
+
 def read_violations(text, source):
     counts = VIOLATIONS.findall(text)
     if not counts:
@@ -52,14 +68,17 @@ def figures(route_text, corner_texts):
         raise ReportError("no corner report")
     result = {}
     setup, hold = [], []
+    design_rules = 0
     for corner, text in corner_texts.items():
         worst_max, worst_min = read_slacks(text, corner)
+        design_rules += read_design_rules(text, corner)
         result[f"setup_slack_{corner}_ns"] = worst_max
         result[f"hold_slack_{corner}_ns"] = worst_min
         setup.append(worst_max)
         hold.append(worst_min)
     result["setup_slack_ns"] = min(setup)
     result["hold_slack_ns"] = min(hold)
+    result["design_rule_violations"] = design_rules
     result["route_violations"] = read_violations(route_text, "route log")
     return result
 

@@ -11,7 +11,7 @@ import re
 import sys
 
 PORT_ORDER = [
-    "clk_n", "reset_n", "start", "count_mode", "cmp",
+    "clk_logic", "reset_n", "start", "count_mode", "cmp",
     "divider_en", "sample", "hold_release", "ramp_run",
     "code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]", "code[6]",
     "done",

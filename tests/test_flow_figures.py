@@ -10,8 +10,10 @@ FAST = (CASES / "timing_fast.rpt").read_text()
 ROUTE = (CASES / "route.log").read_text()
 
 
-def report(setup, hold):
-    return f"worst slack max {setup}\nworst slack min {hold}\n"
+def report(setup, hold, violators=0):
+    pins = "".join(f"gate_{n}/GCLK    8    10    -2 (VIOLATED)\n" for n in range(violators))
+    rules = f"design rule violators\nmax fanout\n\n{pins}\n" if violators else "design rule violators\n"
+    return rules + f"worst slack max {setup}\nworst slack min {hold}\n"
 
 
 def test_known_reports():
@@ -21,6 +23,21 @@ def test_known_reports():
     assert result["setup_slack_ns"] == 24.564
     assert result["hold_slack_ns"] == 0.099
     assert result["route_violations"] == 0
+    assert result["design_rule_violations"] == 1
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_design_rule_violators_add_up_over_corners(order):
+    texts = {"slow": report(3.5, 0.8, violators=1), "fast": report(7.25, 0.5, violators=2)}
+    result = figures(ROUTE, {name: texts[name] for name in order})
+    assert result["design_rule_violations"] == 3
+
+
+def test_design_rule_section_missing_or_twice_fails():
+    with pytest.raises(ReportError, match="0 lines"):
+        figures(ROUTE, {"slow": "worst slack max 1.0\nworst slack min 0.1\n"})
+    with pytest.raises(ReportError, match="2 lines"):
+        figures(ROUTE, {"slow": "design rule violators\n" + report(1.0, 0.1)})
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])

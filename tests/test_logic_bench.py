@@ -59,7 +59,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_iverilog_error_fails(tmp_path, capsys):
     netlist = tmp_path / "adc_ctrl.v"
-    netlist.write_text("module adc_ctrl(clk_n);\n  sg13g2_dfrbp_1 state (.Q(q)\nendmodule\n")
+    netlist.write_text("module adc_ctrl(clk_logic);\n  sg13g2_dfrbp_1 state (.Q(q)\nendmodule\n")
     assert logic.main(["--netlist", str(netlist), "--out", str(tmp_path / "run")]) != 0
     assert "failures =" not in capsys.readouterr().out
 

@@ -56,13 +56,13 @@ def differences(spice, verilog):
 def test_always_on_cells_agree():
     spice = spice_cells((ROOT / "circuit/logic_power.spice").read_text())
     verilog = verilog_cells((ROOT / "rtl/logic_always_on.sv").read_text())
-    assert len(spice) == 6
+    assert len(spice) == 8
     assert differences(spice, verilog) == []
 
 
 def test_swapped_pins_are_found():
     text = (ROOT / "rtl/logic_always_on.sv").read_text()
-    swapped = text.replace(".A(clk),\n      .B(pd_n)", ".A(pd_n),\n      .B(clk)")
+    swapped = text.replace(".A(clk),\n      .B(pd_n)", ".A(pd_n),\n      .B(clk)", 1)
     assert swapped != text
     spice = spice_cells((ROOT / "circuit/logic_power.spice").read_text())
     assert differences(spice, verilog_cells(swapped)) == [

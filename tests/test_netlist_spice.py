@@ -16,14 +16,14 @@ def instance_lines(text):
 def test_pins_follow_the_kit_order_with_supplies_last():
     lines = {words[-1]: words[1:-1] for words in instance_lines(convert(CASE, CELLS))}
     # kit order: sg13g2_nand2_1 Y A B VDD VSS, sg13g2_nor4_1 Y A B C D VDD VSS
-    assert lines["sg13g2_nand2_1"] == ["ramp_run", "clk_n", "start", "vdd", "vss"]
+    assert lines["sg13g2_nand2_1"] == ["ramp_run", "clk_logic", "start", "vdd", "vss"]
     assert lines["sg13g2_nor4_1"] == ["divider_en", "reset_n", "count_mode", "cmp", "ramp_run", "vdd", "vss"]
 
 
 def test_aliases_merge_onto_the_port_names():
     text = convert(CASE, CELLS)
     header = text.splitlines()[0].split()
-    assert header[:3] == [".subckt", "adc_ctrl", "clk_n"]
+    assert header[:3] == [".subckt", "adc_ctrl", "clk_logic"]
     assert header[-2:] == ["vdd", "vss"]
     outputs = [words[1] for words in instance_lines(text)]
     assert {"done", "ramp_run", "code0", "code1", "code6"} <= set(outputs)
@@ -34,7 +34,7 @@ def test_every_net_gets_a_wire_load():
     text = convert(CASE, CELLS)
     loads = [line.split()[1] for line in text.splitlines() if "cparasitic" in line]
     assert sorted(loads) == sorted(set(loads))
-    assert {"clk_n", "done", "ramp_run", "divider_en"} <= set(loads)
+    assert {"clk_logic", "done", "ramp_run", "divider_en"} <= set(loads)
 
 
 def test_unknown_cell_fails():
@@ -48,7 +48,7 @@ def test_garbled_netlist_fails():
     with pytest.raises(NetlistError):
         convert(CASE.replace("endmodule", ""), CELLS)
     with pytest.raises(NetlistError, match="unread"):
-        convert(CASE.replace("  wire _0_;", "  wire _0_;\n  always @(posedge clk_n) x <= 1;"), CELLS)
+        convert(CASE.replace("  wire _0_;", "  wire _0_;\n  always @(posedge clk_logic) x <= 1;"), CELLS)
 
 
 def test_shorted_ports_fail():

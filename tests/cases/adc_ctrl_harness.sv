@@ -15,14 +15,14 @@ module adc_ctrl_harness (
     output wire        done
 );
 
-  wire clk_n, reset_n, hold_release, ramp_run;
+  wire clk_logic, reset_n, hold_release, ramp_run;
   wire gated_divider_en, gated_sample, gated_hold_release, gated_ramp_run, gated_done;
   wire [6:0] gated_code;
 
   logic_always_on always_on (.*);
 
   adc_ctrl dut (
-      .clk_n(clk_n),
+      .clk_logic(clk_logic),
       .reset_n(reset_n),
       .start(start),
       .count_mode(count_mode),
@@ -53,5 +53,11 @@ module adc_ctrl_harness (
   end
 
   always @(negedge pd) release dut.reset_n;
+
+  // rising edges of the main gated clock
+  int main_edges = 0;
+
+  always @(dut.main_gate.GCLK)
+    if (dut.main_gate.GCLK === 1'b1) main_edges++;
 
 endmodule

@@ -70,6 +70,9 @@ module adc_ctrl_reset_tb;
     #(phase_ns);
     pd = 1'b0;
     powered = 1'b1;
+    fork
+      gated_clock_at_release();
+    join_none
     #1;
     count_unknown("1 ns after pd falls");
     @(negedge clk);
@@ -78,6 +81,27 @@ module adc_ctrl_reset_tb;
     @(negedge clk);
     #1;
     count_unknown("after reset release");
+  endtask
+
+  // the gated clock stays stopped until the reset synchroniser, on its own clock,
+  // releases the gated logic, and runs from the next rising edge for the wake count
+  task automatic gated_clock_at_release();
+    int edges;
+    edges = harness.main_edges;
+    fork
+      wait (harness.reset_n === 1'b1);
+      wait (pd === 1'b1);
+      #(3.0 * PERIOD);
+    join_any
+    disable fork;
+    if (pd !== 1'b1) begin
+      check("reset released within three clocks of pd falling", harness.reset_n === 1'b1);
+      check("gated clock stopped until reset release", harness.main_edges == edges);
+      @(posedge clk);
+      #1;
+      check("gated clock runs from the first rising edge after reset release",
+            harness.main_edges == edges + 1);
+    end
   endtask
 
   // a start right after power-up is held through the wake time

@@ -336,6 +336,24 @@ module adc_ctrl_tb;
     count_mode = 1'b0;
   endtask
 
+  // a start phase_ns after a rising edge in idle, with the gated clock stopped
+  // for the whole clock before it
+  task automatic idle_start(real phase_ns, real clocks);
+    realtime started;
+    int edges;
+    comparator.crossing = clocks;
+    count_mode = 1'b0;
+    @(posedge clk);
+    edges = harness.main_edges;
+    @(posedge clk);
+    #(phase_ns);
+    check($sformatf("gated clock stopped in idle before a start %0.1f ns after the edge", phase_ns),
+          harness.main_edges == edges);
+    started = $realtime;
+    pulse_start(PERIOD);
+    finish_conversion(clocks, 0, PERIOD, started);
+  endtask
+
   // chatter near the crossing: only the first edge counts
   task automatic chatter(real clocks, bit half, real high, real low);
     comparator.high_for = high;
@@ -442,6 +460,14 @@ module adc_ctrl_tb;
     wake_cut(60.0, 2, model.WAKE / 2, 1'b1, 65.5);
     wake_cut(200.0, model.WAKE - 3, model.WAKE - 1, 1'b0, 66.6);
     wake_cut(5.0, 0, model.WAKE - 1, 1'b1, 67.7);
+
+    // starts in idle at every phase of the clock, edges included
+    for (int step = 0; step < 50; step++)
+      idle_start(0.5 + 5.0 * step, 20.3 + step);
+    idle_start(0.1, 71.6);
+    idle_start(124.9, 72.6);
+    idle_start(125.1, 73.6);
+    idle_start(249.9, 74.6);
 
     // every code, at start phases spread over the clock
     for (int value = 0; value < 144; value++)

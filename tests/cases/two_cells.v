@@ -1,5 +1,5 @@
-module adc_ctrl(clk_n, start, reset_n, count_mode, cmp, divider_en, sample, hold_release, ramp_run, code, done);
-  input clk_n;
+module adc_ctrl(clk_logic, start, reset_n, count_mode, cmp, divider_en, sample, hold_release, ramp_run, code, done);
+  input clk_logic;
   input start;
   input reset_n;
   input count_mode;
@@ -12,7 +12,7 @@ module adc_ctrl(clk_n, start, reset_n, count_mode, cmp, divider_en, sample, hold
   output done;
   wire _0_;
   sg13g2_nand2_1 _1_ (
-    .A(clk_n),
+    .A(clk_logic),
     .B(start),
     .Y(_0_)
   );
