@@ -35,6 +35,11 @@ vtail tail 0 0.4
 
 .control
 set num_threads=1
+
+* no transient fallback for a failed operating point
+* ngspice would otherwise take the operating point from a transient and say nothing.
+optran 1 1 1 0 10u 0
+
 let supply = @vdd[dc]
 let current = vector(32)
 let drift = vector(32)
@@ -47,7 +52,13 @@ while code < 32
     alter vbit$&k dc = $&level
     let k = k + 1
   end
-  tran 0.2u 60u 20u
+  * an operating point alone can leave the current 1e-5 off, because newton stops early on the
+  * all but floating pin node iref. the transient lets the pin settle.
+  tran 1u 60u 20u
+  if $sim_status > 0
+    echo "error: simulation failed at trim code $&code"
+    quit 1
+  end
   let early = mean(i(vhold)[0,floor(length(time)/2)-1])
   let late = mean(i(vhold)[floor(length(time)/2),length(time)-1])
   let current[code] = late
