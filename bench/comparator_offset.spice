@@ -34,9 +34,39 @@ cout out 0 5f
 set num_threads=1
 
 * trip point of plus, interpolated between sweep points
+* a coarse sweep brackets the trip, and a fine one repeats the 5 uV points of a sweep over the
+* whole range from one coarse step below the bracket to one above it, so the interpolation is
+* the same.
 let low = level - 0.01
 let high = level + 0.01
-dc vplus $&low $&high 5u
+let coarse = 100u
+dc vplus $&low $&high $&coarse
+let share = v(out)/v(vdd)
+let last = length(share) - 1
+let above = 0
+while above <= last
+  if share[above] >= 0.5
+    break
+  end
+  let above = above + 1
+end
+if above = 0 | above > last
+  echo "error: out never crosses vdd/2 in the sweep"
+  quit 1
+end
+
+* fine window
+let first = above - 2
+if first < 0
+  let first = 0
+end
+let final = above + 1
+if final > last
+  let final = last
+end
+let from = low + coarse*first
+let to = low + coarse*final
+dc vplus $&from $&to 5u
 let share = v(out)/v(vdd)
 let trip = -1
 meas dc trip when share=0.5 rise=1
