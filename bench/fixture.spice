@@ -6,7 +6,13 @@
 
 .csparam vmeasure={vdd/2} vstop={0.8*vdd}
 
-vrect_src vrect_s 0 pwl(0 {level} {t_level2} {level} {t_level2+1u} {level2})
+* third conversion, off unless a deck sets it
+* the last .param of a name wins wherever it stands, so a deck sets these after including the
+* fixture. the third conversion has no clock window of its own: one of the first two spans it.
+.param level3={level2} t_level3={t_level2+1} t_start3={t_start2+1}
+
+vrect_src vrect_s 0 pwl(0 {level} {t_level2} {level} {t_level2+1u} {level2}
++ {t_level3} {level2} {t_level3+1u} {level3})
 rrect vrect_s vrect 1k
 crect vrect 0 24p
 
@@ -22,7 +28,8 @@ bclk clk_s 0 v=v(clk_raw)*v(clk_window)
 rclk clk_s clk 1k
 
 vstart_src start_s 0 pwl(0 0 {t_start} 0 {t_start+5n} {vdd} {t_start+start_len} {vdd} {t_start+start_len+5n} 0
-+ {t_start2} 0 {t_start2+5n} {vdd} {t_start2+start_len} {vdd} {t_start2+start_len+5n} 0)
++ {t_start2} 0 {t_start2+5n} {vdd} {t_start2+start_len} {vdd} {t_start2+start_len+5n} 0
++ {t_start3} 0 {t_start3+5n} {vdd} {t_start3+start_len} {vdd} {t_start3+start_len+5n} 0)
 rstart start_s start 1k
 vpd_src pd_s 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+5n} 0)
 rpd pd_s pd 1k
