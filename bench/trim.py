@@ -5,7 +5,8 @@ Run by signoff as a command bench. Two count-mode conversions at the production
 levels, trim 16, the corner's process, 1.2 V and 27 C, give the trim and offset
 codes by the production rule. Conversions at the same levels with that trim, at
 the corner's supply and temperature, give the errors after trim from the
-comparator edge times, and one at 2.2 V the headroom below code 127.
+comparator edge times, and a third conversion in the same run, at 2.2 V, the
+headroom below code 127.
 """
 
 import os
@@ -29,6 +30,16 @@ PRODUCTION_TEMP = 27
 TOP_LEVEL = 2.2
 FULL_CODE = 127
 
+# timing by the number of conversions; an unused third lies past the end of the run.
+# the third starts 45 us after the second, since one started 40 us after it read the code at
+# 2.2 V up to 0.04 LSB lower than a conversion alone after the wake.
+TIMING = {
+    2: dict(t_level2="63u", t_start2="65.03u", t_level3="300", t_start3="301",
+            t_clock_end="105.2u", t_end="105u"),
+    3: dict(t_level2="63u", t_start2="65.03u", t_level3="108u", t_start3="110.03u",
+            t_clock_end="150.2u", t_end="150u"),
+}
+
 DECK = """\
 * {title}
 .include {header}
@@ -40,6 +51,7 @@ DECK = """\
 .csparam conversions={conversions}
 .include {top}
 .include {root}/bench/fixture.spice
+.param level3={third} t_level3={t_level3} t_start3={t_start3}
 .option method=trap klu
 
 .control
@@ -99,18 +111,15 @@ def prepare(workdir):
 
 
 def simulate(workdir, name, header, netlist, levels, trim, count_mode, vdd):
-    """Conversions at one or two levels, as (code, fractional code) pairs."""
+    """Conversions at two or three levels, as (code, fractional code) pairs."""
     buffer, top = workdir / f"{OUTPUT_BUFFER}.spice", workdir / "ramp_adc_cosim.spice"
-    if len(levels) == 2:
-        timing = dict(t_level2="63u", t_start2="65.03u", t_clock_end="105.2u", t_end="105u")
-    elif len(levels) == 1:
-        timing = dict(t_level2="200", t_start2="201", t_clock_end="80.2u", t_end="80u")
-    else:
-        raise BenchError(f"{name}: one or two levels, not {len(levels)}")
+    if len(levels) not in TIMING:
+        raise BenchError(f"{name}: two or three levels, not {len(levels)}")
     deck = DECK.format(
         title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top,
-        low=levels[0], high=levels[-1], conversions=len(levels), offset=DESIGNED_OFFSET_LSB,
-        trim=trim, count_mode=count_mode, vdd=vdd, **timing,
+        low=levels[0], high=levels[1], third=levels[-1], conversions=len(levels),
+        offset=DESIGNED_OFFSET_LSB, trim=trim, count_mode=count_mode, vdd=vdd,
+        **TIMING[len(levels)],
     )
     path = workdir / f"{name}.sp"
     path.write_text(deck)
@@ -152,19 +161,16 @@ def main():
         result = production_trim(Reading(PRODUCTION_LEVELS_V[0], int(low[0])),
                                  Reading(PRODUCTION_LEVELS_V[1], int(high[0])))
 
-        # errors after trim at the corner, on the line through the production levels
-        first, second = simulate(workdir, "trimmed", header, netlist, PRODUCTION_LEVELS_V,
-                                 trim=result.trim, count_mode=0, vdd=corner_vdd)
+        # errors after trim at the corner and headroom at the limiter ceiling
+        first, second, top = simulate(workdir, "trimmed", header, netlist,
+                                      (*PRODUCTION_LEVELS_V, TOP_LEVEL),
+                                      trim=result.trim, count_mode=0, vdd=corner_vdd)
         for code, _ in (first, second):
             if not 0 < code < FULL_CODE:
                 raise BenchError(f"code {code:.0f} after trim is off scale")
         fs_error, offset = errors_after_trim((PRODUCTION_LEVELS_V[0], first[1]),
                                              (PRODUCTION_LEVELS_V[1], second[1]),
                                              result.offset_code_lsb)
-
-        # headroom at the limiter ceiling
-        (top,) = simulate(workdir, "top", header, netlist, (TOP_LEVEL,),
-                          trim=result.trim, count_mode=0, vdd=corner_vdd)
     except (BenchError, CalibrationError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

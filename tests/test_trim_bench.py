@@ -44,3 +44,14 @@ def test_kit_cell_is_the_whole_subcircuit(tmp_path):
     assert "cell_a" not in text
     with pytest.raises(trim.BenchError):
         trim.kit_cell("cell_c", cells)
+
+
+def test_third_conversion_is_set_after_the_fixture():
+    # the fixture's defaults would win over values set before its include
+    assert trim.DECK.index("bench/fixture.spice") < trim.DECK.index(".param level3=")
+
+
+@pytest.mark.parametrize("levels", [(1.0,), (0.4, 1.0, 2.05, 2.2)])
+def test_other_numbers_of_conversions_fail(tmp_path, levels):
+    with pytest.raises(trim.BenchError):
+        trim.simulate(tmp_path, "deck", "header", "netlist", levels, trim=16, count_mode=0, vdd=1.2)
