@@ -12,7 +12,7 @@ LOGIC := build/adc_ctrl/adc_ctrl.spice
 COSIM := build/adc_ctrl/adc_ctrl.vvp
 VERILOG_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-.PHONY: all logic logic-bench flow gds layout convert test signoff crossings plots clean
+.PHONY: all logic logic-bench logic-supply flow gds layout convert test signoff crossings plots clean
 
 all: logic flow layout
 
@@ -93,6 +93,12 @@ signoff: logic flow layout
 # datasheet plots, from a conversion and the model bench at tt
 plots: logic flow layout
 	$(PYTHON) scripts/plots.py build/plots doc
+
+# the logic's supply current from transistor windows, once, outside CI because its windows
+# take about 40 CPU minutes (bench/logic_supply.toml); they run side by side
+logic-supply: logic flow
+	mkdir -p build
+	signoff sim bench/logic_supply.toml logic_supply --corner tt -j 1 --out build/logic_supply | tee build/logic_supply.log
 
 # crossing corners, once, outside CI (doc/crossings.rst)
 # CROSSINGS names some benches, such as CROSSINGS=startup

@@ -25,10 +25,12 @@ the sampler's error stay on scale at every corner. The host subtracts the
 offset code stored in production.
 
 The control logic runs on a rail that a thick-oxide header switches off in
-power-down. Its outputs are clamped to their idle levels there. Six kit cells
-stay on: the clock gate, the pd inverter, a two-flop reset synchroniser, and
-the two inverters that turn the logic's active-low outputs into ramp_reset and
-hold_clear.
+power-down. Its outputs are clamped to their idle levels there. Eight kit
+cells stay on: the clock gate and its inverter, the pd inverter, a two-flop
+reset synchroniser with the NAND3 that clocks it until it releases, and the two
+inverters that turn the logic's active-low outputs into ramp_reset and
+hold_clear. Inside the logic, clock gates pass the clock only to the registers
+that change, and no clock reaches it in idle.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -109,7 +111,9 @@ Ports
    * - code[6:0]
      - out
      - VDD levels
-     - result, valid while done is high
+     - result, valid while done is high. It reads 0 while the counter runs
+       and shows the result from the counter's stop, one clock before done
+       rises
    * - done
      - out
      - VDD levels

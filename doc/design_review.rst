@@ -8,8 +8,8 @@ second reading of the plan and the specification added four cases (C1 to C4).
 The first landing was then run and read, the plan revised, and the revision
 read again (L1 to L3, V1 to V4). G1 was found while the power-down rail was
 designed. The revision that added the wake time, the logic's clock gating and
-the sense channel was read against the design as built (W1 to W5). W3 to W5
-concern work that is not built yet and stay open.
+the sense channel was read against the design as built (W1 to W5). W4 and W5
+concern the sense channel, which is not built yet, and stay open.
 The table gives each finding, its failing case, its severity, the fix and the
 bench, row or run that covers it. Figures are schematic figures at the corner
 named, from the run given.
@@ -252,10 +252,17 @@ named, from the run given.
        start is cleared.
      - high
      - The clock gate is an sg13g2_lgcp_1 inside adc_ctrl, enabled by the
-       sequence and the captured start. The NAND2 gates by pd alone.
-     - Open: the logic reset test after pd falls with the gated clock
-       stopped, and the logic bench's start at every phase in idle, come with
-       the clock gating.
+       sequence and the captured start. The NAND2 gates by pd alone. The
+       reset synchroniser is clocked by an always-on NAND3 of its own, which
+       stops its clock once reset_n is high and never waits for the sequence.
+     - The reset test checks after every power-up that the main gated clock
+       gives no edge until the reset synchroniser, clocked by its own NAND3,
+       releases reset_n, and runs from the next rising edge (17 power-ups on
+       the RTL and the routed netlist). The sequence bench starts conversions
+       in idle at 54 phases of the clock, from 0.1 ns to 249.9 ns after the
+       edge, each after a whole clock in which the main gated clock gave no
+       edge. Both benches: 0 failures and 0 unknown outputs (logic bench of
+       the sign-off run named in the README). Closed.
    * - W4 A start in the last clock samples on top of the old held level
      - The hold is cleared from the stop until the next start. A start early
        in the last clock leaves the clear switch a few ns, so after a sense

@@ -135,6 +135,55 @@ Comparator output at mid-rail in idle
    input, driven by ramp_reset. It now holds the first stage's output low, so
    cmp starts low when the ramp is released.
 
+Clock tree under the clock gates
+   With the clock gates in adc_ctrl, the flow's clock tree synthesis built a
+   root buffer and two leaf buffers under every gate, and balanced the main
+   gate's own four flip-flops against the gated groups with a chain of seven
+   more, 19 sg13g2_buf_2 in all, ten of them on every clock that the main gate
+   passes. Cause: the stock flow builds a buffered tree on every clock net and
+   balances the latency of the gated subtrees. Fix: flow/cts.tcl leaves the six
+   clock nets to the router, so each gate drives its registers directly. Every
+   gate drives eight clock pins or fewer, and hold is met with delay cells on
+   the data paths (+0.100 ns at the fast corner).
+
+Fanout over the kit's limit left unseen
+   With the start synchroniser in the sequence group, sequence_gate drove ten
+   clock pins against the kit's fanout limit of eight. OpenSTA listed it among
+   the design rule violators of the timing report, but the flow bench read only
+   the slack and the router's violation count, so it passed. Fix: the start
+   synchroniser has a gate of its own, which also keeps the sequence gate's
+   enable free of the asynchronous start, and the flow bench counts the slew,
+   capacitance and fanout violators of both corners (row flow_design_rules).
+
+Clock gates' latches known through power-down
+   The logic benches made every flip-flop unknown in power-down but not the
+   clock gates' latches, which lose their state with the gated rail as well.
+   Fix: the power-down of the benches also toggles the notifier of every
+   sg13g2_lgcp_1, on the RTL and on the gate netlist.
+
+Logic supply windows stopping
+   The transistor windows of bench/logic_supply.py stopped with "timestep too
+   small" in three of the first five windows, after 4 to 7 of their 8 clocks,
+   under gear integration with reltol=1e-5 and a largest step of 1 ns. The wake
+   window stopped at 1.309 us in two runs, so the stop is not roundoff alone.
+   Looser settings stopped sooner: reltol 1e-4 (gear or trapezoidal, with or
+   without KLU, itl4 of 4 and 6, rshunt=1e12) and reltol 3e-5 at the first
+   falling clock edge, and trtol=30 or chgtol=1e-13 at reltol 1e-5 within two
+   clocks. Running the stopped window again with half the step would double its
+   cost. Fix: a window keeps the clocks it finished and starts again from the
+   traced state before the clock that stopped it, whose step history differs,
+   and only a start that finishes no clock halves the step. The flip-flops are
+   compared with the trace after every clock.
+
+Logic supply windows too slow for CI
+   A clock of the routed logic on transistors costs about 45 CPU seconds under
+   the settings that carry it (100 to 230 time points on each clock edge), so
+   the seven windows of eight clocks take about 40 CPU minutes, where CI's whole
+   budget is 60. Fix: the windows are a record run by `make logic-supply`
+   outside CI (bench/logic_supply.toml), and its figures stand in the datasheet
+   with the run that made them. The sign-off no longer runs the logic on
+   transistors except in the power-down bench.
+
 Comparator
 ----------
 

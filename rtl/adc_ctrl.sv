@@ -26,8 +26,8 @@ module adc_ctrl (
   localparam int WAKE = 80;
   localparam logic signed [7:0] WAKE_FIRST = 1 - WAKE;
 
-  logic clk_main, clk_start, clk_sequence, clk_upper, clk_fall;
-  logic run_clock, start_changes, sequence_changes, upper_changes, fall_clock;
+  logic clk_main, clk_start, clk_sequence, clk_lower, clk_upper, clk_fall;
+  logic run_clock, start_changes, sequence_changes, lower_changes, upper_changes, fall_clock;
 
   logic start_seen, sample_open, seen_clear;
   logic start_meta, start_sync;
@@ -69,6 +69,12 @@ module adc_ctrl (
       .GCLK(clk_sequence),
       .CLK(clk_main),
       .GATE(sequence_changes)
+  );
+
+  sg13g2_lgcp_1 lower_gate (
+      .GCLK(clk_lower),
+      .CLK(clk_main),
+      .GATE(lower_changes)
   );
 
   sg13g2_lgcp_1 upper_gate (
@@ -175,6 +181,7 @@ module adc_ctrl (
       (dividing_next ^ dividing) | (sample_end_next ^ sample_end) |
       (half_mode_next ^ half_mode) | (half_step_next ^ half_step) | (done_next ^ done_reg);
 
+  assign lower_changes = count_next[1:0] != count[1:0];
   assign upper_changes = count_next[7:2] != count[7:2];
 
   always_ff @(posedge clk_start or negedge reset_n)
@@ -207,8 +214,9 @@ module adc_ctrl (
       done_reg   <= done_next;
     end
 
-  // the two low bits change on most counting clocks, the upper six on every fourth
-  always_ff @(posedge clk_main or negedge reset_n)
+  // the two low bits change on every counting clock, the upper six on every fourth. Both
+  // groups are gated, so their clocks arrive through the same delay.
+  always_ff @(posedge clk_lower or negedge reset_n)
     if (!reset_n) count[1:0] <= WAKE_FIRST[1:0];
     else          count[1:0] <= count_next[1:0];
 
@@ -227,9 +235,12 @@ module adc_ctrl (
   assign done         = done_reg & ~start_seen;
   assign half_count   = {count[6:0], 1'b1} + {7'd0, half_step};
 
+  // the code holds at 0 while the counter runs, so its pins do not toggle on every clock,
+  // and shows the count from the stop edge, a clock before done rises
   always_comb
-    if (half_mode)     code = half_count[6:0];
-    else if (count[7]) code = 7'd0;
-    else               code = count[6:0];
+    if (running)        code = 7'd0;
+    else if (half_mode) code = half_count[6:0];
+    else if (count[7])  code = 7'd0;
+    else                code = count[6:0];
 
 endmodule

@@ -47,29 +47,41 @@ adc_ctrl is placed and routed alone by the stock OpenROAD flow (OpenROAD-flow-sc
 
 | Port | Constraint | Reason |
 |---|---|---|
-| clk_n | 250 ns, uncertainty 0.5 ns setup and 0.1 ns hold, driven by sg13g2_nand2_1 | the always-on clock gate. The registers use both edges, so a path from one edge to the other has 125 ns |
+| clk_logic | 250 ns, uncertainty 0.5 ns setup and 0.1 ns hold, driven by sg13g2_inv_1 | the always-on clock gate and its inverter. The falling comparator pair uses the other edge, so a path from one edge to the other has 125 ns |
 | cmp, count_mode | 25 ns maximum delay, no hold check | asynchronous, each meets a synchroniser first |
-| start | a clock of its own at start_seen, 25 ns maximum delay to and from the clk_n registers, no hold check | start_seen opens the sample phase at the edge itself and is synchronised by start_meta |
-| reset_n | 0.1 to 2.0 ns after the rising edge of clk_n, driven by sg13g2_dfrbp_1 | released by the always-on synchroniser, so recovery and removal are timed |
+| start | a clock of its own at start_seen, 25 ns maximum delay to and from the clk_logic registers and clock gates, no hold check | start_seen opens the sample phase at the edge itself and is synchronised by start_meta |
+| reset_n | 0.1 to 2.0 ns after the falling edge of clk_logic, driven by sg13g2_dfrbp_1 | released by the always-on synchroniser half a clock before the registers' edge, so recovery and removal are timed |
 | outputs | 50 ns output delay, 20 fF | the analog switches and the host act on levels |
 
-The kit's fanout limit of 8 holds on the clock tree too (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells. The flow's clock tree synthesis copies the hand-placed clock_driver inverter next to every flip-flop and drives the copies from a tree of five sg13g2_buf_2, so the clock root is the smallest inverter (doc/failures.rst).
+The gated logic is clocked only where it changes. The always-on NAND2 gates the pin clock by pd alone, and an always-on inverter hands it to adc_ctrl in the pin's phase as clk_logic. Inside adc_ctrl five sg13g2_lgcp_1 clock gates follow one another:
 
-The results below come from `make flow` in the CI run on 0fdea05.
+| Clock | Gate enabled while | Registers |
+|---|---|---|
+| clk_main | reset_n is high and the wake count runs, a conversion runs, or a register of the start or sequence group is about to change | count[1:0], cmp_rise_meta, cmp_rise_sync, and the four gates below |
+| clk_start | start_meta or start_sync is about to change | start_meta, start_sync |
+| clk_sequence | a sequence register is about to change | awake, running, ramping, dividing, sample_end, half_mode, half_step, done |
+| clk_upper | count[7:2] is about to change, on every fourth counting clock | count[7:2] |
+| clk_fall | a conversion runs in count mode | cmp_fall_meta (falling edge), cmp_fall_sync |
+
+So clk_main runs from a start edge until done has risen and through the wake count, and stops in reset and in idle. The enables of clk_main and clk_start follow start_seen, which is asynchronous, so their latches can resolve late. On such an edge only start_meta, the first stage of a synchroniser, has an input that differs from its state. The reset synchroniser is clocked by an always-on NAND3 that stops its clock once reset_n is high, so in idle only the NAND2, its inverter and the main gate's clock input switch.
+
+The clock nets are left to the router (flow/cts.tcl), because each gate drives eight clock pins or fewer and a buffered tree under a gate would toggle on every clock it passes. The kit's fanout limit of 8 holds on every clock net, and the flow bench counts every pin over the kit's slew, capacitance or fanout limits at both corners (row flow_design_rules). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells.
+
+The results below come from `make flow` on commit cc965ed, whose flow the later commits leave unchanged (the flow is seeded, OR_SEED 1).
 
 | Result | Value |
 |---|---|
-| Worst setup slack, slow and fast | +22.433 ns, +22.772 ns |
-| Worst hold slack, slow and fast | +0.388 ns, +0.106 ns |
+| Worst setup slack, slow and fast | +21.723 ns, +22.466 ns |
+| Worst hold slack, slow and fast | +0.365 ns, +0.100 ns |
+| Pins over the slew, capacitance or fanout limits | 0 |
 | Router violations | 0 |
-| Die, design area | 95.9 um by 95.9 um, 2,754 um2 of cells |
-| Utilisation after routing, fill excluded | 80% (65% set at the floorplan) |
-| Cells | 198, of which 23 flip-flops, 22 copies of the clock root inverter and 2 load inverters under 5 sg13g2_buf_2, and 5 hold buffers, and 139 fill cells |
-| Run time of the flow's steps | 68 s (step table of build/flow/flow.log) |
+| Die, design area | 100.8 um by 100.8 um, 2,970 um2 of cells, 71% utilisation (65% set at the floorplan) |
+| Cells | 201 and 183 fill cells. Of the 201, 23 flip-flops, 5 clock gates, 15 port buffers, 11 buffers that the flow placed for fanout and wire length, 9 hold delay cells and no clock buffer |
+| Run time of the flow's steps | 63 s (step table of build/flow/flow.log) |
 
 ## Logic verification
 
-Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.sv and the output clamps, on the RTL and on a gate netlist. The sequence bench (tests/cases/adc_ctrl_tb.sv) drives a behavioural comparator edge at a chosen number of clocks after ramp release and compares divider_en, sample, hold_clear, ramp_reset and done with a reference model of the sequence (tests/cases/adc_ctrl_model.sv) half a clock apart, 20 ns after every clock edge and 1 ns after every start edge. The code is compared while done is high. Each conversion is also checked against floor of the crossing in clocks less 14 (in count mode, twice the crossing less 28, modulo 128), and against the 156-clock limit. The reset test (tests/cases/adc_ctrl_reset_tb.sv) counts every output bit that is x or z after pd falls, through the reset hold and while powered, with the gated flip-flops made unknown in every power-down.
+Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.sv and the output clamps, on the RTL and on a gate netlist. The sequence bench (tests/cases/adc_ctrl_tb.sv) drives a behavioural comparator edge at a chosen number of clocks after ramp release and compares divider_en, sample, hold_clear, ramp_reset and done with a reference model of the sequence (tests/cases/adc_ctrl_model.sv) half a clock apart, 20 ns after every clock edge and 1 ns after every start edge. The code is compared while done is high. Each conversion is also checked against floor of the crossing in clocks less 14 (in count mode, twice the crossing less 28, modulo 128), and against the 156-clock limit. The reset test (tests/cases/adc_ctrl_reset_tb.sv) counts every output bit that is x or z after pd falls, through the reset hold and while powered, with the gated flip-flops and clock gates made unknown in every power-down.
 
 | Case | Bench |
 |---|---|
@@ -84,6 +96,8 @@ Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.
 | count_mode changed during the ramp, chatter after the first comparator edge | sequence |
 | power-down during a conversion, then a clean restart | sequence, reset |
 | power-up at eight phases of the clock, power-down in idle, sample, reset, ramp, the last clock and with done high, a power-down shorter than the reset hold | reset |
+| a start in idle at 54 phases of the clock, from 0.1 ns to 249.9 ns after the rising edge, each after a whole clock in which the main gated clock gave no edge | sequence |
+| at every power-up, the main gated clock stopped until the reset synchroniser releases reset_n, and running from the next rising edge | reset |
 
 `bench/logic.py` builds and runs both benches, reads their logs and prints the totals as `failures` and `unknown_outputs`. A log line that is neither a failure, an unknown output nor the one summary line, or a summary whose counts differ from the lines above it, stops the bench with an error, as do a missing netlist and an error of iverilog or vvp. The benches need Icarus 13, the one first on the path, because Icarus 12 does not elaborate them. The logic bench of signoff/ramp_adc.toml reads the routed netlist of the flow, build/flow/adc_ctrl.v, and `make test` the synthesised one (`--netlist build/adc_ctrl/adc_ctrl.v`).
 
@@ -109,7 +123,7 @@ The logic benches alone, printing the figures that sign-off reads:
 
     make logic-bench
 
-`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone.
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone. `make logic-supply` runs the control logic on transistors in windows of every phase of a conversion and prints its charge a clock and current (bench/logic_supply.toml, about 55 CPU minutes, 11 minutes on 8 cores), outside CI.
 
 ## Sign-off
 
@@ -127,12 +141,12 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 | count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
 | pd | in | high = power-down | switches the logic's rail off, clamps its outputs to their idle levels, gates the clock and opens every bias path |
 | trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
-| code[6:0] | out | VDD levels | result, valid while done is high |
+| code[6:0] | out | VDD levels | result, valid while done is high. It reads 0 while the counter runs and shows the result from the counter's stop, one clock before done rises |
 | done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
 
 The wake time is 80 clocks (20 us at 4 MHz) from the release of the logic's reset, two clocks after pd falls, so a conversion begins no sooner than about 20.3 us after pd falls. A start that comes within the wake time is held, and its sample phase opens when the wake time ends, from which the conversion time counts. Otherwise the sample phase starts at the start edge. It lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
 
-In power-down the gated rail is off and only six kit cells stay on vdd_logic: the clock gate NAND2, the pd inverter, a two-flop reset synchroniser clocked by the gate, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
+In power-down the gated rail is off and only eight kit cells stay on vdd_logic: the clock gate NAND2 and the inverter that hands its clock to the gated logic, the pd inverter, a two-flop reset synchroniser with the NAND3 that clocks it until it releases, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
 
 ## Files
 
