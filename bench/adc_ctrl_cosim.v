@@ -10,9 +10,16 @@ module adc_ctrl_cosim (
   wire clk_logic, reset_n, hold_release, ramp_run;
   wire [6:0] code;
 
+  // power-on reset
+  // Icarus starts every flip-flop unknown. A deck that starts from the converter's settled
+  // operating point with pd low has no pd edge to reset them, so the always-on cells see pd
+  // high for the first 2 ns, as they would while the supply came up.
+  logic power_on = 1'b1;
+  initial #2 power_on = 1'b0;
+
   logic_always_on always_on (
       .clk(in[0]),
-      .pd(in[2]),
+      .pd(in[2] | power_on),
       .hold_release(hold_release),
       .ramp_run(ramp_run),
       .clk_logic(clk_logic),

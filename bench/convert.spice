@@ -1,16 +1,17 @@
 ramp_adc one conversion at {vrect}
 .param level={vrect} level2={vrect} t_level2=1 trim=16 count_mode=0
-.param t_wake=0.2u t_clock=18.7u t_clock_end=1 t_clock2=2 t_clock2_end=3
-.param t_start=40.03u t_start2=4 start_len=250n
+.param t_wake=0.2u t_clock=0.2u t_clock_end=1 t_clock2=2 t_clock2_end=3
+.param t_start=21.03u t_start2=4 start_len=250n
 .csparam level={vrect} supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
+.param pd_start=0
 .option method=trap klu
 
 .control
 set num_threads=1
 stop when v(done) > $&vstop
-tran 50n 80u 0 200n
+tran 50n 61u 0 200n
 
 * timing
 meas tran m_start when v(start)=$&vmeasure rise=1

@@ -31,7 +31,9 @@ vstart_src start_s 0 pwl(0 0 {t_start} 0 {t_start+5n} {vdd} {t_start+start_len} 
 + {t_start2} 0 {t_start2+5n} {vdd} {t_start2+start_len} {vdd} {t_start2+start_len+5n} 0
 + {t_start3} 0 {t_start3+5n} {vdd} {t_start3+start_len} {vdd} {t_start3+start_len+5n} 0)
 rstart start_s start 1k
-vpd_src pd_s 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+5n} 0)
+* pd_start=0 starts a deck at the converter's settled operating point, with pd low
+.param pd_start=1
+vpd_src pd_s 0 pwl(0 {vdd*pd_start} {t_wake} {vdd*pd_start} {t_wake+5n} 0)
 rpd pd_s pd 1k
 vcount_src count_s 0 {vdd*count_mode}
 rcount count_s count_mode 1k

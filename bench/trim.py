@@ -31,13 +31,16 @@ TOP_LEVEL = 2.2
 FULL_CODE = 127
 
 # timing by the number of conversions; an unused third lies past the end of the run.
-# the third starts 45 us after the second, since one started 40 us after it read the code at
-# 2.2 V up to 0.04 LSB lower than a conversion alone after the wake.
+# the third starts 45 us after the second, since in decks that began in power-down one started
+# 40 us after it read the code at 2.2 V up to 0.04 LSB lower than a conversion alone after the
+# wake.
 TIMING = {
-    2: dict(t_level2="63u", t_start2="65.03u", t_level3="300", t_start3="301",
-            t_clock_end="105.2u", t_end="105u"),
-    3: dict(t_level2="63u", t_start2="65.03u", t_level3="108u", t_start3="110.03u",
-            t_clock_end="150.2u", t_end="150u"),
+    1: dict(t_level2="200", t_start2="201", t_level3="300", t_start3="301",
+            t_clock_end="61.2u", t_end="61u"),
+    2: dict(t_level2="44u", t_start2="46.03u", t_level3="300", t_start3="301",
+            t_clock_end="86.2u", t_end="86u"),
+    3: dict(t_level2="44u", t_start2="46.03u", t_level3="89u", t_start3="91.03u",
+            t_clock_end="131.2u", t_end="131u"),
 }
 
 DECK = """\
@@ -46,12 +49,12 @@ DECK = """\
 .include {netlist}
 .include {buffer}
 .param level={low} level2={high} t_level2={t_level2} trim={trim} count_mode={count_mode}
-.param t_wake=0.2u t_clock=18.7u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
-.param t_start=40.03u t_start2={t_start2} start_len=250n
+.param t_wake=0.2u t_clock=0.2u t_clock_end={t_clock_end} t_clock2=200 t_clock2_end=201
+.param t_start=21.03u t_start2={t_start2} start_len=250n
 .csparam conversions={conversions}
 .include {top}
 .include {root}/bench/fixture.spice
-.param level3={third} t_level3={t_level3} t_start3={t_start3}
+.param level3={third} t_level3={t_level3} t_start3={t_start3} pd_start=0
 .option method=trap klu
 
 .control
@@ -111,13 +114,14 @@ def prepare(workdir):
 
 
 def simulate(workdir, name, header, netlist, levels, trim, count_mode, vdd):
-    """Conversions at two or three levels, as (code, fractional code) pairs."""
+    """Conversions at one to three levels, as (code, fractional code) pairs."""
     buffer, top = workdir / f"{OUTPUT_BUFFER}.spice", workdir / "ramp_adc_cosim.spice"
     if len(levels) not in TIMING:
-        raise BenchError(f"{name}: two or three levels, not {len(levels)}")
+        raise BenchError(f"{name}: one to three levels, not {len(levels)}")
     deck = DECK.format(
         title=name, header=header, netlist=netlist, buffer=buffer, root=ROOT, top=top,
-        low=levels[0], high=levels[1], third=levels[-1], conversions=len(levels),
+        low=levels[0], high=levels[min(1, len(levels) - 1)], third=levels[-1],
+        conversions=len(levels),
         offset=DESIGNED_OFFSET_LSB, trim=trim, count_mode=count_mode, vdd=vdd,
         **TIMING[len(levels)],
     )

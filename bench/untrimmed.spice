@@ -1,15 +1,16 @@
 ramp_adc gain and offset at trim 16 from conversions at 0.4 V and 2.05 V
-.param level=0.4 level2=2.05 t_level2=49u trim=16 count_mode=0
-.param t_wake=0.2u t_clock=18.7u t_clock_end=92.2u t_clock2=86 t_clock2_end=87
-.param t_start=40.03u t_start2=51.03u start_len=250n
+.param level=0.4 level2=2.05 t_level2=30u trim=16 count_mode=0
+.param t_wake=0.2u t_clock=0.2u t_clock_end=73.2u t_clock2=86 t_clock2_end=87
+.param t_start=21.03u t_start2=32.03u start_len=250n
 .csparam low=0.4 high=2.05 supply={vdd}
 .include $ROOT/bench/ramp_adc_cosim.spice
 .include $ROOT/bench/fixture.spice
+.param pd_start=0
 .option method=trap klu
 
 .control
 set num_threads=1
-tran 50n 92u 0 200n
+tran 50n 73u 0 200n
 
 * comparator edge after each ramp release
 meas tran m_release1 when v(xadc.ramp_reset)=$&vmeasure fall=1

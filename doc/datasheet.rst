@@ -452,21 +452,109 @@ comes from.
 Supply current
 --------------
 
-The whole-converter benches run the control logic in Icarus, because ngspice
-stops with "timestep too small" on logic built from the kit's cells (design
-failures, Control logic). The analog blocks and VRECT draw 1.62 uA at tt
-and 1.6 V in the convert bench. The logic's share comes from a transistor run
-of the routed adc_ctrl with its always-on cells alone
-(bench/logic_supply.spice), under gear integration with reltol=1e-5 and steps
-of at most 1 ns. Its start comes within the wake time, so the 8 clocks after
-the start edge run the wake count with the start held, and the 8-bit count
-advances on every clock as it does in a conversion. The logic draws
-0.93 pC a clock there, 3.71 uA at 4 MHz. The estimate of the supply
-current at tt and 1.6 V is then 1.62 + 3.71 = 5.33 uA, against
-the limit of 6 uA. It takes these 8 clocks to stand for every clock of a
-conversion, which no run has shown yet. The supply_current row stays open in
-signoff/pending, with the three settings that were tried to carry a whole
-conversion recorded in the design failures.
+The analog blocks and VRECT draw 1.62 uA at tt in the convert bench, 1.615 to
+1.627 uA over 1.0 to 2.2 V. The whole-converter benches run the control logic
+in Icarus, because ngspice cannot carry the kit's logic cells through a whole
+conversion: on a clock edge the Newton iteration diverges in PSP103, which has
+no voltage limiting (design failures, Timestep failure in the logic). The
+logic's share is therefore composed from transistor windows.
+
+An Icarus run of the routed netlist with its always-on cells goes from
+power-down through the wake time to conversions at 1.0, 1.6 and 2.2 V, with
+the comparator edge at the designed crossing, and writes the state of every
+flip-flop 60 ns before each rising clock edge. Every clock of that sequence
+gets a phase from the pins and the count: wake, idle, start, sample, release,
+ramp below zero, carry to zero, ramp, carry to 64, crossing, stop and done.
+Seven windows of eight clocks then run the routed adc_ctrl and
+circuit/logic_power.spice on transistors at tt, each started from the traced
+state by .ic on the flip-flops' latches, under gear integration with
+reltol=1e-5 and steps of at most 1 ns. A window that stops with "timestep too
+small" keeps its finished clocks and starts again from the traced state before
+the clock that stopped it, and the flip-flops must match the trace after every
+clock. A conversion's charge is the sum over its clocks of the mean charge of
+the measured clocks of the same phase, and it lasts its clocks from the one
+that holds the start edge to the one that raises done. The windows take about
+55 CPU minutes, so they run outside CI (`make logic-supply`,
+bench/logic_supply.py and bench/logic_supply.toml).
+
+.. list-table:: Logic charge a clock by phase, tt, transistor windows of the routed netlist
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Phase
+     - Charge a clock
+     - Clocks measured
+   * - wake count
+     - 503 fC
+     - 14
+   * - idle, pd low
+     - 57.9 fC (232 nA)
+     - 2
+   * - start edge
+     - 199 fC
+     - 1
+   * - sample
+     - 566 fC
+     - 11
+   * - ramp release
+     - 1,214 fC
+     - 1
+   * - ramp below zero
+     - 465 fC
+     - 7
+   * - carry to zero, carry to 64
+     - 964 fC, 925 fC
+     - 1 each
+   * - ramp
+     - 449 fC
+     - 14
+   * - crossing, stop, done
+     - 596 fC, 650 fC, 591 fC
+     - 2, 1, 1
+
+.. list-table:: Logic charge and current over a conversion, tt
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - VRECT
+     - Clocks
+     - Charge a clock
+     - Current
+   * - 1.0 V
+     - 74
+     - 0.492 pC
+     - 1.97 uA
+   * - 1.6 V
+     - 108
+     - 0.483 pC
+     - 1.93 uA
+   * - 2.2 V
+     - 142
+     - 0.475 pC
+     - 1.90 uA
+
+These figures come from `make logic-supply` on commit 64ae42c, run on
+2026-12-21 from 17:43 UTC (57.6 CPU minutes, 12.1 minutes of wall time with
+the seven windows side by side). Before the clock gating the logic drew
+0.93 pC a clock (3.71 uA) over eight clocks of the wake count with a start
+held (the former bench/logic_supply.spice in the sign-off run of 0fdea05).
+The estimate of the supply current at tt is 1.63 + 1.97 = 3.60 uA at 1.0 V
+and 1.62 + 1.93 = 3.55 uA at 1.6 V, against the limit of 6 uA. It stays open
+in signoff/pending because no transistor run carries a whole conversion.
+
+In idle, with pd low and no conversion, the logic draws 232 nA, not leakage
+alone: the always-on NAND2 passes every clock edge to its inverter and to the
+main clock gate's clock input. Most of that charge is the NAND2's crossover
+current during the 5 ns input edge of the benches' clock. The NAND2 gates by
+pd alone: a plain gate there that also followed the asynchronous start would
+cut clock pulses short when its enable changed with the clock high, and the
+latched gate that avoids this is the main clock gate inside adc_ctrl. A ramp
+clock's 449 fC splits, by an estimate from the cells' input and internal
+capacitances that no run measured apart, into about 58 fC of the always-on
+path as in idle, about 150 fC of clocking (the main gate's output, the clock
+inputs of the five gates below it, the two comparator flip-flops and the two
+low counter bits) and about 240 fC of the switching counter with its
+next-state and enable logic.
 
 Layout
 ------

@@ -161,6 +161,38 @@ Clock gates' latches known through power-down
    Fix: the power-down of the benches also toggles the notifier of every
    sg13g2_lgcp_1, on the RTL and on the gate netlist.
 
+Delay cells on the counter's clock-rate bits
+   With count[1:0] on the main clock and count[7:2] behind the upper gate, a
+   routing of the logic put hold delay cells on count0, which toggles on every
+   counting clock, and two on count1, and its windows read 0.503 pC a clock at
+   1.0 V against 0.476 pC for an earlier routing. Cause: the upper gate delays
+   its clock, so the next-state paths from the low bits into the upper bits
+   needed hold padding. Fix: the two low bits have a gate of their own, so both
+   groups are clocked through the same delay and no delay cell sits on them.
+   The windows then read 0.492 pC. The routed netlist alone moves these
+   figures by a few percent from one routing to the next, as much as either
+   change.
+
+Trace comparator falling on a clock edge
+   A window of the stop and done clocks ended with cmp_rise_meta at 0 where the
+   trace held 1. Cause: the trace's comparator fell at the very clock edge that
+   reset the ramp, so Icarus sampled the old level and the transistors, whose
+   edge is centred on the traced time, the new one. Fix: the trace's comparator
+   falls 20 ns after the ramp reset, as the real one does after the reset
+   switch has acted, and no input of the trace moves on a clock edge.
+
+Settling before every conversion deck
+   Every whole-converter deck began in power-down, let the analog blocks settle
+   for 18.5 us with the clock stopped, ran the 80-clock wake and started at
+   40 us, which cost about 25 of a tt conversion's 56 CPU seconds, and CI
+   exceeded its 60 CPU minutes. Fix: the decks other than startup and powerdown
+   start at the converter's settled operating point with pd low (the fixture's
+   pd_start=0), the co-simulation wrapper holds the always-on cells' pd high for
+   the first 2 ns so that Icarus resets the logic, and the start comes at
+   21.03 us, after the wake. A tt conversion then takes 26 CPU seconds, and the
+   fractional codes move by 0.01 LSB at most (convert at 1.6 V and 2.2 V, trim
+   and untrimmed at the three corners). The startup bench keeps its pd edge.
+
 Logic supply windows stopping
    The transistor windows of bench/logic_supply.py stopped with "timestep too
    small" in three of the first five windows, after 4 to 7 of their 8 clocks,

@@ -122,7 +122,7 @@ def wake_plot(work, png):
 
 def ramp_plot(work, png):
     time, ramp, hold, cmp, reset = conversion_waveforms(work)
-    release = time[np.argmax((time > 40e-6) & (reset < 0.6))]
+    release = time[np.argmax((time > 20e-6) & (reset < 0.6))]
     window = (time > release - 2e-6) & (time < release + 26e-6)
     clocks = (time[window] - release) / CLOCK_S - 14
 

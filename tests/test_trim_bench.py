@@ -51,7 +51,16 @@ def test_third_conversion_is_set_after_the_fixture():
     assert trim.DECK.index("bench/fixture.spice") < trim.DECK.index(".param level3=")
 
 
-@pytest.mark.parametrize("levels", [(1.0,), (0.4, 1.0, 2.05, 2.2)])
+@pytest.mark.parametrize("levels", [(), (0.4, 1.0, 2.05, 2.2)])
 def test_other_numbers_of_conversions_fail(tmp_path, levels):
-    with pytest.raises(trim.BenchError):
+    with pytest.raises(trim.BenchError, match="one to three levels"):
         trim.simulate(tmp_path, "deck", "header", "netlist", levels, trim=16, count_mode=0, vdd=1.2)
+
+
+def test_one_conversion_is_written_as_the_agreement_bench_needs(tmp_path):
+    # the deck is written, and fails only in ngspice, on its missing header
+    with pytest.raises(trim.BenchError, match="ngspice exit"):
+        trim.simulate(tmp_path, "deck", tmp_path / "none.spice", "netlist", (1.1,), trim=16,
+                      count_mode=0, vdd=1.2)
+    deck = (tmp_path / "deck.sp").read_text()
+    assert ".param level=1.1 level2=1.1" in deck and "tran 50n 61u" in deck
