@@ -163,6 +163,11 @@ def run_trace(workdir, netlist, crossings):
 
 # phases
 
+def upper_bits(before, after):
+    """A counting clock that also clocks the counter's upper bits costs more."""
+    return ", upper bits" if (before.count ^ after.count) & ~3 else ""
+
+
 def label_clocks(samples, events):
     """Phase of each clock between two samples, and the conversion it belongs to."""
     starts = [time for signal, value, time in events if signal == "start" and value == 1]
@@ -193,11 +198,11 @@ def label_clocks(samples, events):
             elif (before.count, after.count) == (63, 64):
                 phase = "carry to 64"
             elif after.count < 0:
-                phase = "ramp below zero"
+                phase = "ramp below zero" + upper_bits(before, after)
             else:
-                phase = "ramp"
+                phase = "ramp" + upper_bits(before, after)
         elif before.state != after.state:
-            phase = "wake"
+            phase = "wake" + upper_bits(before, after)
         else:
             phase = "idle"
         labels.append((phase, conversion if converting else None))
@@ -508,7 +513,7 @@ def main(argv=None):
 
         conversions_by_level = {level: Counter(p for p, c in labels if c == conversion)
                                 for conversion, level in enumerate(LEVELS_V)}
-        wake = Counter(p for p, c in labels if p == "wake")
+        wake = Counter(p for p, c in labels if p.startswith("wake"))
         results = figures(conversions_by_level, wake, means)
     except (BenchError, OSError) as error:
         print(f"logic_supply: {error}", file=sys.stderr)

@@ -243,9 +243,10 @@ Results
 
 The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (ss,
 wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
-The figures come from the sign-off run of 2026-12-21 started at 11:20 UTC,
-which `.ci/run` made on a clean clone of commit 0fdea05 (`signoff run
-signoff/ramp_adc.toml` and `signoff run signoff/ramp_core.toml`). "Extracted"
+The figures come from the sign-off run of 2026-12-21 started at 18:10 UTC,
+which `.ci/run` made on a clean clone of commit 6e3d798 (`signoff run
+signoff/ramp_adc.toml` and `signoff run signoff/ramp_core.toml`), except the
+logic's charge, which comes from `make logic-supply` (Supply current). "Extracted"
 means the drawn ramp core's
 extracted netlist with the divider and sampler as schematics and the control
 logic as its synthesised gate netlist in Icarus. "Model" figures come from the
@@ -262,12 +263,12 @@ error model with its curves simulated at the corner on the same netlists.
      - Note
    * - Full-scale error after trim
      - ±2%
-     - +0.07, +0.01, -0.07%
+     - +0.07, +0.02, -0.09%
      - extracted
      - trim 16, 25 and 7, chosen at 1.2 V and 27 C
    * - Offset after calibration
      - ±1 LSB
-     - -0.08, +0.37, 0.00 LSB
+     - -0.08, +0.36, +0.01 LSB
      - extracted
      - offset code in eighths of an LSB
    * - INL over VRECT 1.0 to 2.2 V, after trim
@@ -302,17 +303,17 @@ error model with its curves simulated at the corner on the same netlists.
      - within the trim's reach
    * - Supply current while converting, at tt
      - 6 uA
-     - 5.33 uA, estimate (open)
-     - extracted, routed logic
-     - analog blocks and VRECT 1.62 uA, logic 3.71 uA
+     - 3.60 uA, estimate (open)
+     - extracted, routed logic in transistor windows
+     - at 1.0 V: analog blocks and VRECT 1.63 uA, logic 1.97 uA
    * - Power-down current, clock running, ff_hot
      - 200 nA
-     - 40.9 nA
+     - 44.5 nA
      - schematic, routed logic
-     - always-on cells 30.1 nA, gated logic 0.016 nA, analog 10.7 nA
+     - always-on cells 33.7 nA, gated logic 0.016 nA, analog 10.7 nA
    * - First conversion after pd falls, started two clocks after it, 1.6 V
      - ±1 LSB
-     - +0.08, +0.12, +0.53 LSB
+     - +0.09, +0.12, +0.53 LSB
      - extracted
      - begun when the wake time of 80 clocks ends
    * - Input-referred noise, estimate
@@ -322,12 +323,12 @@ error model with its curves simulated at the corner on the same netlists.
      - .noise on the comparator and kT/C
    * - Full-scale error before trim (stretch)
      - ±5%
-     - +0.08, +9.1, -9.0%
+     - +0.07, +9.1, -9.0%
      - extracted
      - missed at ss_cold and ff_hot
    * - Offset before calibration, against -14 LSB
      - ±4 LSB (stretch)
-     - +1.29, +1.53, +0.99 LSB
+     - +1.29, +1.54, +0.98 LSB
      - extracted
      -
    * - Comparator offset sigma, 30 samples (stretch)
@@ -357,7 +358,7 @@ error model with its curves simulated at the corner on the same netlists.
      - before calibration
    * - Trimmed code at 2.2 V below 127
      - 4 LSB
-     - 13.9, 13.7, 14.4 LSB
+     - 13.9, 13.8, 14.4 LSB
      - extracted
      - project row
    * - Comparator delay at 53 mV less that at 0.30 V
@@ -375,9 +376,9 @@ error model with its curves simulated at the corner on the same netlists.
      - 0 and 0
      - Icarus
      - RTL and routed netlist
-   * - Routed logic: setup and hold slack, violations
-     - 0 ns, 0 ns, 0
-     - +22.43 ns, +0.106 ns, 0
+   * - Routed logic: setup and hold slack, router and design rule violations
+     - 0 ns, 0 ns, 0, 0
+     - +21.82 ns, +0.089 ns, 0, 0
      - routed
      - slow and fast Liberty, 5% derate
    * - Ramp core area
@@ -403,7 +404,7 @@ comes from.
      - Figure
      - Handled by
    * - Ramp capacitor and mirror over the process corners
-     - +0.08, +9.1, -9.0% (untrimmed bench)
+     - +0.07, +9.1, -9.0% (untrimmed bench)
      - trim, ±16% in 1% steps
    * - Divider and sampler gain
      - held error moves 0.08 LSB from 1.0 to 2.2 V at tt (0.12%)
@@ -416,7 +417,7 @@ comes from.
      - left
    * - Drift to the corner's supply and temperature, with this part's
        quantisation
-     - +0.07, +0.01, -0.07% (trim bench)
+     - +0.07, +0.02, -0.09% (trim bench)
      - left
    * - Ramp and comparator nonlinearity
      - INL 0.013 to 0.048 LSB (core_linearity)
@@ -433,7 +434,7 @@ comes from.
      - -14 LSB
      - offset code
    * - Comparator delay, ramp release and held error at trim 16
-     - +0.99 to +1.53 LSB against -14 LSB (untrimmed bench)
+     - +0.98 to +1.54 LSB against -14 LSB (untrimmed bench)
      - offset code
    * - Comparator mismatch
      - 1.27 mV sigma, 0.54 LSB at the hold
@@ -443,7 +444,7 @@ comes from.
      - left
    * - Drift to the corner's supply and temperature, with this part's
        quantisation
-     - -0.08, +0.37, 0.00 LSB (trim bench)
+     - -0.08, +0.36, +0.01 LSB (trim bench)
      - left
    * - Noise
      - 0.053 LSB rms at worst (noise bench, estimate)
@@ -452,8 +453,8 @@ comes from.
 Supply current
 --------------
 
-The analog blocks and VRECT draw 1.62 uA at tt in the convert bench, 1.615 to
-1.627 uA over 1.0 to 2.2 V. The whole-converter benches run the control logic
+The analog blocks and VRECT draw 1.615 to 1.627 uA at tt in the convert bench
+over 1.0 to 2.2 V. The whole-converter benches run the control logic
 in Icarus, because ngspice cannot carry the kit's logic cells through a whole
 conversion: on a clock edge the Newton iteration diverges in PSP103, which has
 no voltage limiting (design failures, Timestep failure in the logic). The
@@ -567,7 +568,7 @@ symmetric about the centre, and the comparator's input pair is a
 cross-coupled quad with dummies. The core is clean in the kit's DRC, matches
 its schematic in LVS, and its extracted netlist is what the benches simulate.
 The control logic is placed and routed by the stock OpenROAD flow (flow/,
-scripts/flow.sh) on a die of 95.9 um by 95.9 um.
+scripts/flow.sh) on a die of 101.3 um by 101.3 um.
 
 .. figure:: ramp_core_layout.png
 

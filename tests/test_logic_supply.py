@@ -83,8 +83,10 @@ def test_phases_of_a_short_conversion():
                       "crossing", "stop", "done", "idle"]
 
 
-@pytest.mark.parametrize("counts, phase", [((-5, -4), "ramp below zero"), ((63, 64), "carry to 64"),
-                                           ((64, 65), "ramp"), ((-1, 0), "carry to zero")])
+@pytest.mark.parametrize("counts, phase", [
+    ((-6, -5), "ramp below zero"), ((-5, -4), "ramp below zero, upper bits"),
+    ((63, 64), "carry to 64"), ((64, 65), "ramp"), ((67, 68), "ramp, upper bits"),
+    ((-1, 0), "carry to zero")])
 def test_ramp_phases_follow_the_count(counts, phase):
     ramping = dict(hold_release=1, ramp_run=1)
     samples = [sample(1, 0, 0), sample(2, counts[0], 0, **ramping),
