@@ -95,7 +95,7 @@ plots: logic flow layout
 	$(PYTHON) scripts/plots.py build/plots doc
 
 # the logic's supply current from transistor windows, once, outside CI because its windows
-# take about 40 CPU minutes (bench/logic_supply.toml); they run side by side
+# take about an hour of CPU (bench/logic_supply.toml); they run side by side
 logic-supply: logic flow
 	mkdir -p build
 	signoff sim bench/logic_supply.toml logic_supply --corner tt -j 1 --out build/logic_supply | tee build/logic_supply.log

@@ -303,9 +303,9 @@ error model with its curves simulated at the corner on the same netlists.
      - within the trim's reach
    * - Supply current while converting, at tt
      - 6 uA
-     - 3.60 uA, estimate (open)
+     - 3.66 uA, estimate (open)
      - extracted, routed logic in transistor windows
-     - at 1.0 V: analog blocks and VRECT 1.63 uA, logic 1.97 uA
+     - at 1.0 V: analog blocks and VRECT 1.63 uA, logic 2.03 uA
    * - Power-down current, clock running, ff_hot
      - 200 nA
      - 44.5 nA
@@ -475,19 +475,19 @@ the clock that stopped it, and the flip-flops must match the trace after every
 clock. A conversion's charge is the sum over its clocks of the mean charge of
 the measured clocks of the same phase, and it lasts its clocks from the one
 that holds the start edge to the one that raises done. The windows take about
-55 CPU minutes, so they run outside CI (`make logic-supply`,
+63 CPU minutes, so they run outside CI (`make logic-supply`,
 bench/logic_supply.py and bench/logic_supply.toml).
 
 .. list-table:: Logic charge a clock by phase, tt, transistor windows of the routed netlist
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 40 25 35
 
    * - Phase
      - Charge a clock
      - Clocks measured
-   * - wake count
-     - 503 fC
-     - 14
+   * - wake count, low counter bits only, and with the upper bits
+     - 412 fC, 729 fC
+     - 10, 4
    * - idle, pd low
      - 57.9 fC (232 nA)
      - 2
@@ -500,15 +500,15 @@ bench/logic_supply.py and bench/logic_supply.toml).
    * - ramp release
      - 1,214 fC
      - 1
-   * - ramp below zero
-     - 465 fC
-     - 7
+   * - ramp below zero, low counter bits only, and with the upper bits
+     - 439 fC, 620 fC
+     - 6, 1
    * - carry to zero, carry to 64
      - 964 fC, 925 fC
      - 1 each
-   * - ramp
-     - 449 fC
-     - 14
+   * - ramp, low counter bits only, and with the upper bits
+     - 416 fC, 648 fC
+     - 12, 2
    * - crossing, stop, done
      - 596 fC, 650 fC, 591 fC
      - 2, 1, 1
@@ -523,25 +523,30 @@ bench/logic_supply.py and bench/logic_supply.toml).
      - Current
    * - 1.0 V
      - 74
-     - 0.492 pC
-     - 1.97 uA
+     - 0.507 pC
+     - 2.03 uA
    * - 1.6 V
      - 108
-     - 0.483 pC
-     - 1.93 uA
+     - 0.498 pC
+     - 1.99 uA
    * - 2.2 V
      - 142
-     - 0.475 pC
-     - 1.90 uA
+     - 0.493 pC
+     - 1.97 uA
 
-These figures come from `make logic-supply` on commit 64ae42c, run on
-2026-12-21 from 17:43 UTC (57.6 CPU minutes, 12.1 minutes of wall time with
-the seven windows side by side). Before the clock gating the logic drew
-0.93 pC a clock (3.71 uA) over eight clocks of the wake count with a start
-held (the former bench/logic_supply.spice in the sign-off run of 0fdea05).
-The estimate of the supply current at tt is 1.63 + 1.97 = 3.60 uA at 1.0 V
-and 1.62 + 1.93 = 3.55 uA at 1.6 V, against the limit of 6 uA. It stays open
-in signoff/pending because no transistor run carries a whole conversion.
+These figures come from `make logic-supply` on commit 1deb32a, run on
+2026-12-21 from 18:26 UTC (63.3 CPU minutes, 13.0 minutes of wall time with
+the seven windows side by side), on the routed logic that the CI run of
+6e3d798 also built. A counting clock that also clocks the counter's upper six
+bits counts as a phase of its own, because it costs about 250 fC more and a
+conversion has one in four. Before the clock gating the logic drew 0.93 pC a
+clock (3.71 uA) over eight clocks of the wake count with a start held (the
+former bench/logic_supply.spice in the sign-off run of 0fdea05), where the
+gated logic draws 0.491 pC a clock over the whole wake count. The estimate of
+the supply current at tt is 1.63 + 2.03 = 3.66 uA at 1.0 V, 1.62 + 1.99 =
+3.61 uA at 1.6 V and 1.61 + 1.97 = 3.59 uA at 2.2 V, against the limit of
+6 uA. It stays open in signoff/pending because no transistor run carries a
+whole conversion.
 
 In idle, with pd low and no conversion, the logic draws 232 nA, not leakage
 alone: the always-on NAND2 passes every clock edge to its inverter and to the
@@ -550,12 +555,12 @@ current during the 5 ns input edge of the benches' clock. The NAND2 gates by
 pd alone: a plain gate there that also followed the asynchronous start would
 cut clock pulses short when its enable changed with the clock high, and the
 latched gate that avoids this is the main clock gate inside adc_ctrl. A ramp
-clock's 449 fC splits, by an estimate from the cells' input and internal
-capacitances that no run measured apart, into about 58 fC of the always-on
-path as in idle, about 150 fC of clocking (the main gate's output, the clock
-inputs of the five gates below it, the two comparator flip-flops and the two
-low counter bits) and about 240 fC of the switching counter with its
-next-state and enable logic.
+clock that changes only the low counter bits costs 416 fC. By an estimate
+from the cells' input and internal capacitances, which no run measured apart,
+about 58 fC of it is the always-on path as in idle, about 150 fC clocking (the
+main gate's output, the clock inputs of the five gates below it, the two
+comparator flip-flops and the two low counter bits) and about 210 fC the
+switching counter with its next-state and enable logic.
 
 Layout
 ------

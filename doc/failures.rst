@@ -161,6 +161,26 @@ Clock gates' latches known through power-down
    Fix: the power-down of the benches also toggles the notifier of every
    sg13g2_lgcp_1, on the RTL and on the gate netlist.
 
+Logic charge near half of the ungated logic
+   The clock gating was meant to bring the logic's charge over a conversion to
+   0.3 pC a clock, and at least to half of the 0.93 to 0.95 pC that the
+   ungated logic drew. Three routed designs measured, at 1.0, 1.6 and 2.2 V, by
+   the phase means of their windows without the split of the upper-bit clocks:
+   the first gating (commit cc965ed) 0.476, 0.469 and 0.462 pC; with the code
+   held at 0 while the counter runs, 0.503, 0.495 and 0.487 pC, because that
+   routing put delay cells on count0 and count1 (next entry); with the low
+   counter bits behind a gate of their own, 0.492, 0.483 and 0.475 pC, and
+   0.507, 0.498 and 0.493 pC once the clocks that also clock the upper counter
+   bits, one in four of the ramp's, are weighed as a phase of their own
+   (doc/datasheet.rst, Supply current). Cause:
+   the floor is high, not the clocking of unchanged registers. An idle clock
+   costs 58 fC, most of it the crossover current of the always-on NAND2 in the
+   5 ns edge of the benches' clock, and every clock the main gate passes
+   charges the clock inputs of the gates below it, the two comparator
+   flip-flops and the counter's next-state, enable and compare logic. Not
+   fixed: a lower figure needs a sharper clock edge at the NAND2 or less logic
+   switching on every count.
+
 Delay cells on the counter's clock-rate bits
    With count[1:0] on the main clock and count[7:2] behind the upper gate, a
    routing of the logic put hold delay cells on count0, which toggles on every
@@ -210,8 +230,8 @@ Logic supply windows stopping
 Logic supply windows too slow for CI
    A clock of the routed logic on transistors costs about 45 CPU seconds under
    the settings that carry it (100 to 230 time points on each clock edge), so
-   the seven windows of eight clocks take about 40 CPU minutes, where CI's whole
-   budget is 60. Fix: the windows are a record run by `make logic-supply`
+   the seven windows of eight clocks took 45 to 63 CPU minutes with their
+   restarts, where CI's whole budget is 60. Fix: the windows are a record run by `make logic-supply`
    outside CI (bench/logic_supply.toml), and its figures stand in the datasheet
    with the run that made them. The sign-off no longer runs the logic on
    transistors except in the power-down bench.

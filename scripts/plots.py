@@ -70,7 +70,7 @@ def conversion_waveforms(work):
     """Ramp, held level and comparator of one conversion at tt and 1.6 V."""
     nodes = ["v(xadc.xcore.ramp)", "v(xadc.hold)", "v(xadc.cmp)", "v(xadc.ramp_reset)"]
     time, (ramp, hold, cmp, reset) = bench_waveforms(work, "convert", "tt", "code",
-                                                     "tran 50n 80u 0 200n\n", nodes)
+                                                     "tran 50n 61u 0 200n\n", nodes)
     return time, ramp, hold, cmp, reset
 
 

@@ -15,7 +15,7 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 18:10 UTC, which `.ci/run` made on a clean clone of commit 6e3d798 (`signoff run` on both configurations), except the logic's charge, which comes from `make logic-supply` on commit 64ae42c, whose logic 6e3d798 leaves unchanged. "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
+The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 18:10 UTC, which `.ci/run` made on a clean clone of commit 6e3d798 (`signoff run` on both configurations), except the logic's charge, which comes from `make logic-supply` on commit 1deb32a, run on the same routed logic. "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
 
 | Figure | Limit | tt, ss_cold, ff_hot | Source |
 |---|---|---|---|
@@ -25,8 +25,8 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 | Smallest DNL, after trim | -0.5 LSB | -0.0008, -0.0013, -0.0018 LSB | model |
 | Model against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0, 0, 0 LSB | model, extracted |
 | Conversion time at 2.2 V | 40 us | 35.7, 38.5, 32.7 us | extracted |
-| Supply current while converting, tt | 6 uA | 3.60 uA estimate at 1.0 V (open) | extracted, and routed logic in transistor windows |
-| Logic charge a clock over a conversion, tt, 1.0, 1.6, 2.2 V | | 0.492, 0.483, 0.475 pC (0.93 pC before the clock gating) | routed logic in transistor windows |
+| Supply current while converting, tt | 6 uA | 3.66 uA estimate at 1.0 V (open) | extracted, and routed logic in transistor windows |
+| Logic charge a clock over a conversion, tt, 1.0, 1.6, 2.2 V | | 0.507, 0.498, 0.493 pC (0.93 pC before the clock gating) | routed logic in transistor windows |
 | Power-down current, ff_hot | 200 nA | 44.5 nA | schematic, routed logic |
 | First conversion after pd falls, started two clocks after it | ±1 LSB | +0.09, +0.12, +0.53 LSB | extracted |
 | Input-referred noise (estimate) | 0.25 LSB rms | 0.048, 0.039, 0.053 LSB rms | schematic |
@@ -36,7 +36,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 | Routed logic setup and hold slack, router and design rule violations | 0 ns, 0 ns, 0, 0 | +21.82 ns, +0.089 ns, 0, 0 | routed |
 | Ramp core area | | 52,334 um2 | layout |
 
-Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, because ngspice cannot carry the kit's logic cells through one. Its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 1.97 uA, composed from transistor windows of every phase of the conversion at 1.0 V, the worst of the three levels (doc/datasheet.rst, Supply current). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
+Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, because ngspice cannot carry the kit's logic cells through one. Its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 2.03 uA, composed from transistor windows of every phase of the conversion at 1.0 V, the worst of the three levels (doc/datasheet.rst, Supply current). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
 One tt conversion at 1.6 V takes 37.7 s of CPU with the extracted core (`signoff sim` of the convert bench alone, on an AMD EPYC host with 8 cores). `.ci/run` on a clean clone of 6e3d798, with an empty HOME, took 12 min 27 s of wall time and 59.5 CPU minutes (57 min 29 s user, 1 min 58 s system, printed by the script's closing `times`) on the same host, with the sign-off of signoff/ramp_adc.toml taking about 9 minutes of it (407 s of benches and 126 s of planted faults). On this host a sign-off of signoff/ramp_adc.toml on 011b1f7, whose logic benches already read a first build of this clock gating, took 18 min 37 s and 71.5 CPU minutes, so the whole script there came to about 81 CPU minutes with the build, the tests and ramp_core, where an Intel Xeon host at 2.0 GHz had measured 105 to 130. The cost fell because the conversion decks start at the settled operating point instead of 40 us of settling and wake, the logic's transistor windows run outside CI, ramp_trim takes larger steps, comparator_offset sweeps coarsely before its fine sweep, and the trim bench converts the 2.2 V level in its trimmed deck. The benches that cost most were trim (about 9 minutes summed over its runs), agreement (7), convert (7), ramp_trim (5) and startup (4), from the times of their run folders.
 
@@ -125,7 +125,7 @@ The logic benches alone, printing the figures that sign-off reads:
 
     make logic-bench
 
-`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone. `make logic-supply` runs the control logic on transistors in windows of every phase of a conversion and prints its charge a clock and current (bench/logic_supply.toml, about 55 CPU minutes, 11 minutes on 8 cores), outside CI.
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone. `make logic-supply` runs the control logic on transistors in windows of every phase of a conversion and prints its charge a clock and current (bench/logic_supply.toml, about 63 CPU minutes, 13 minutes on 8 cores), outside CI.
 
 ## Sign-off
 
