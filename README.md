@@ -38,7 +38,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 
 Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, because ngspice cannot carry the kit's logic cells through one. Its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 2.03 uA, composed from transistor windows of every phase of the conversion at 1.0 V, the worst of the three levels (doc/datasheet.rst, Supply current). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 37.7 s of CPU with the extracted core (`signoff sim` of the convert bench alone, on an AMD EPYC host with 8 cores). `.ci/run` on a clean clone of 6e3d798, with an empty HOME, took 12 min 27 s of wall time and 59.5 CPU minutes (57 min 29 s user, 1 min 58 s system, printed by the script's closing `times`) on the same host, with the sign-off of signoff/ramp_adc.toml taking about 9 minutes of it (407 s of benches and 126 s of planted faults). On this host a sign-off of signoff/ramp_adc.toml on 011b1f7, whose logic benches already read a first build of this clock gating, took 18 min 37 s and 71.5 CPU minutes, so the whole script there came to about 81 CPU minutes with the build, the tests and ramp_core, where an Intel Xeon host at 2.0 GHz had measured 105 to 130. The cost fell because the conversion decks start at the settled operating point instead of 40 us of settling and wake, the logic's transistor windows run outside CI, ramp_trim takes larger steps, comparator_offset sweeps coarsely before its fine sweep, and the trim bench converts the 2.2 V level in its trimmed deck. The benches that cost most were trim (about 9 minutes summed over its runs), agreement (7), convert (7), ramp_trim (5) and startup (4), from the times of their run folders.
+One tt conversion at 1.6 V takes 37.7 s of CPU with the extracted core (`signoff sim` of the convert bench alone, on an AMD EPYC host with 8 cores). `.ci/run` on a clean clone of 6e3d798, with an empty HOME, took 12 min 27 s of wall time and 59.5 CPU minutes (57 min 29 s user, 1 min 58 s system, printed by the script's closing `times`) on the same host, with the sign-off of signoff/ramp_adc.toml taking about 9 minutes of it (407 s of benches and 126 s of planted faults). The same script on a clean clone of d9bb41f, whose changes since 6e3d798 touch only the logic supply record, the plot script and documents, took 9 min 57 s and 44.2 CPU minutes (42 min 30 s user, 1 min 41 s system) on the same host half an hour later, so its CPU time spreads by about a quarter from run to run. On this host a sign-off of signoff/ramp_adc.toml on 011b1f7, whose logic benches already read a first build of this clock gating, took 18 min 37 s and 71.5 CPU minutes, so the whole script there came to about 81 CPU minutes with the build, the tests and ramp_core, where an Intel Xeon host at 2.0 GHz had measured 105 to 130. The cost fell because the conversion decks start at the settled operating point instead of 40 us of settling and wake, the logic's transistor windows run outside CI, ramp_trim takes larger steps, comparator_offset sweeps coarsely before its fine sweep, and the trim bench converts the 2.2 V level in its trimmed deck. The benches that cost most were trim (about 9 minutes summed over its runs), agreement (7), convert (7), ramp_trim (5) and startup (4), from the times of their run folders.
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The conversion decks other than startup start at the converter's settled operating point with pd low. The co-simulation wrapper holds the always-on cells' pd high for the first 2 ns, so that Icarus resets the logic, and the start comes at 21.03 us, after the wake time. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice. The logic's switching current comes from transistor windows of the routed netlist in every phase of a conversion, started from the states of an Icarus run of the same sequence (`make logic-supply`, outside CI, doc/datasheet.rst, Supply current).
 
