@@ -37,12 +37,13 @@ class Result:
 
 
 def rtl_power_loss(source):
-    # every register assigned in the rtl goes unknown
+    # every register assigned in the rtl is held unknown until pd falls, because the
+    # rtl's flip-flops take their next state on an unknown reset
     pattern = r"(?:^|\)|\belse)\s*(\w+)(?:\[[^\]]*\])?\s*<="
     names = sorted(set(re.findall(pattern, Path(source).read_text(), flags=re.M)))
     if not names:
         raise BenchError(f"no registers found in {source}")
-    lines = [f"force dut.{name} = 'x; release dut.{name};" for name in names]
+    lines = [f"force dut.{name} = 'x;" for name in names]
     return lines + cell_power_loss(source, "sg13g2_lgcp_1")
 
 
@@ -101,6 +102,9 @@ def run_bench(bench, logic, power_loss, workdir):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "power_loss.svh").write_text("\n".join(power_loss) + "\n")
+    forced = [re.match(r"force (.+?) = ", line) for line in power_loss]
+    returns = [f"release {match.group(1)};" for match in forced if match]
+    (workdir / "power_return.svh").write_text("\n".join(returns) + "\n")
 
     sources = [CASES / name for name in BENCHES[bench] + SHARED]
     sources += [Path(logic), ROOT / "rtl/logic_always_on.sv",

@@ -46,11 +46,17 @@ module adc_ctrl (
 
   // clock gates
   // The main gate runs from a start edge until done has risen and through the
-  // wake count, and stops in reset and in idle. The gates below it take the
-  // main clock and are enabled when their registers change. The main and start
-  // gates' enables follow start_seen, which is asynchronous, so their latches
-  // can resolve late. On such an edge only start_meta has an input that
-  // differs from its state, and it is the first stage of a synchroniser.
+  // wake count, and stops in reset and in idle. The main and start gates'
+  // enables follow start_seen, which is asynchronous, so these two are latched
+  // gates, whose latches can resolve late. On such an edge only start_meta has
+  // an input that differs from its state, and it is the first stage of a
+  // synchroniser.
+  //
+  // The other groups are gated by an OR gate, which holds its clock high while
+  // the group keeps its state. Their enables come from registers of the rising
+  // edge alone, so they settle early in the high half of the main clock, where
+  // the OR gate passes no edge. An OR gate draws less than a latched gate on
+  // the clocks that it stops.
   assign run_clock = reset_n & (~awake | running | start_changes | sequence_changes);
 
   sg13g2_lgcp_1 main_gate (
@@ -65,28 +71,28 @@ module adc_ctrl (
       .GATE(start_changes)
   );
 
-  sg13g2_lgcp_1 sequence_gate (
-      .GCLK(clk_sequence),
-      .CLK(clk_main),
-      .GATE(sequence_changes)
+  sg13g2_or2_1 sequence_gate (
+      .X(clk_sequence),
+      .A(clk_main),
+      .B(~sequence_changes)
   );
 
-  sg13g2_lgcp_1 lower_gate (
-      .GCLK(clk_lower),
-      .CLK(clk_main),
-      .GATE(lower_changes)
+  sg13g2_or2_1 lower_gate (
+      .X(clk_lower),
+      .A(clk_main),
+      .B(~lower_changes)
   );
 
-  sg13g2_lgcp_1 upper_gate (
-      .GCLK(clk_upper),
-      .CLK(clk_main),
-      .GATE(upper_changes)
+  sg13g2_or2_1 upper_gate (
+      .X(clk_upper),
+      .A(clk_main),
+      .B(~upper_changes)
   );
 
-  sg13g2_lgcp_1 fall_gate (
-      .GCLK(clk_fall),
-      .CLK(clk_main),
-      .GATE(fall_clock)
+  sg13g2_or2_1 fall_gate (
+      .X(clk_fall),
+      .A(clk_main),
+      .B(~fall_clock)
   );
 
   // start capture

@@ -46,13 +46,16 @@ module adc_ctrl_harness (
   // gated rail off in power-down
   // Every gated flip-flop is made unknown and its reset input floats while pd
   // is high, so the first clocks after pd falls start from an unknown state.
+  // Registers of the rtl are held unknown until pd falls.
   always @(posedge pd) begin
     force dut.reset_n = 1'bx;
-    #1;
     `include "power_loss.svh"
   end
 
-  always @(negedge pd) release dut.reset_n;
+  always @(negedge pd) begin
+    `include "power_return.svh"
+    release dut.reset_n;
+  end
 
   // rising edges of the main gated clock
   int main_edges = 0;
