@@ -243,8 +243,8 @@ Results
 
 The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (ss,
 wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C).
-The figures come from the sign-off run of 2026-12-21 started at 18:10 UTC,
-which `.ci/run` made on a clean clone of commit 6e3d798 (`signoff run
+The figures come from the sign-off run of 2026-12-21 started at 20:15 UTC,
+which `.ci/run` made on a clean clone of commit ba544dd (`signoff run
 signoff/ramp_adc.toml` and `signoff run signoff/ramp_core.toml`), except the
 logic's charge, which comes from `make logic-supply` (Supply current). "Extracted"
 means the drawn ramp core's
@@ -303,9 +303,9 @@ error model with its curves simulated at the corner on the same netlists.
      - within the trim's reach
    * - Supply current while converting, at tt
      - 6 uA
-     - 3.66 uA, estimate (open)
+     - 3.36 uA, estimate (open)
      - extracted, routed logic in transistor windows
-     - at 1.0 V: analog blocks and VRECT 1.63 uA, logic 2.03 uA
+     - at 1.0 V: analog blocks and VRECT 1.63 uA, logic 1.73 uA
    * - Power-down current, clock running, ff_hot
      - 200 nA
      - 44.5 nA
@@ -378,7 +378,7 @@ error model with its curves simulated at the corner on the same netlists.
      - RTL and routed netlist
    * - Routed logic: setup and hold slack, router and design rule violations
      - 0 ns, 0 ns, 0, 0
-     - +21.82 ns, +0.089 ns, 0, 0
+     - +21.74 ns, +0.095 ns, 0, 0
      - routed
      - slow and fast Liberty, 5% derate
    * - Ramp core area
@@ -474,7 +474,7 @@ small" keeps its finished clocks and starts again from the traced state before
 the clock that stopped it, and the flip-flops must match the trace after every
 clock. A conversion's charge is the sum over its clocks of the mean charge of
 the measured clocks of the same phase, and it lasts its clocks from the one
-that holds the start edge to the one that raises done. The windows take about
+that holds the start edge to the one that raises done. The windows take 55 to
 63 CPU minutes, so they run outside CI (`make logic-supply`,
 bench/logic_supply.py and bench/logic_supply.toml).
 
@@ -486,31 +486,31 @@ bench/logic_supply.py and bench/logic_supply.toml).
      - Charge a clock
      - Clocks measured
    * - wake count, low counter bits only, and with the upper bits
-     - 412 fC, 729 fC
+     - 359 fC, 601 fC
      - 10, 4
    * - idle, pd low
-     - 57.9 fC (232 nA)
+     - 57.5 fC (230 nA)
      - 2
    * - start edge
-     - 199 fC
+     - 208 fC
      - 1
    * - sample
-     - 566 fC
+     - 510 fC
      - 11
    * - ramp release
-     - 1,214 fC
+     - 961 fC
      - 1
    * - ramp below zero, low counter bits only, and with the upper bits
-     - 439 fC, 620 fC
+     - 391 fC, 473 fC
      - 6, 1
    * - carry to zero, carry to 64
-     - 964 fC, 925 fC
+     - 833 fC, 766 fC
      - 1 each
    * - ramp, low counter bits only, and with the upper bits
-     - 416 fC, 648 fC
+     - 363 fC, 502 fC
      - 12, 2
    * - crossing, stop, done
-     - 596 fC, 650 fC, 591 fC
+     - 509 fC, 573 fC, 473 fC
      - 2, 1, 1
 
 .. list-table:: Logic charge and current over a conversion, tt
@@ -523,44 +523,46 @@ bench/logic_supply.py and bench/logic_supply.toml).
      - Current
    * - 1.0 V
      - 74
-     - 0.507 pC
-     - 2.03 uA
+     - 0.433 pC
+     - 1.73 uA
    * - 1.6 V
      - 108
-     - 0.498 pC
-     - 1.99 uA
+     - 0.424 pC
+     - 1.69 uA
    * - 2.2 V
      - 142
-     - 0.493 pC
-     - 1.97 uA
+     - 0.418 pC
+     - 1.67 uA
 
-These figures come from `make logic-supply` on commit 1deb32a, run on
-2026-12-21 from 18:26 UTC (63.3 CPU minutes, 13.0 minutes of wall time with
-the seven windows side by side), on the routed logic that the CI run of
-6e3d798 also built. A counting clock that also clocks the counter's upper six
-bits counts as a phase of its own, because it costs about 250 fC more and a
-conversion has one in four. Before the clock gating the logic drew 0.93 pC a
-clock (3.71 uA) over eight clocks of the wake count with a start held (the
-former bench/logic_supply.spice in the sign-off run of 0fdea05), where the
-gated logic draws 0.491 pC a clock over the whole wake count. The estimate of
-the supply current at tt is 1.63 + 2.03 = 3.66 uA at 1.0 V, 1.62 + 1.99 =
-3.61 uA at 1.6 V and 1.61 + 1.97 = 3.59 uA at 2.2 V, against the limit of
-6 uA. It stays open in signoff/pending because no transistor run carries a
-whole conversion.
+These figures come from `make logic-supply` on the sources of commit
+ba544dd, run on 2026-12-21 from 20:03 UTC (55.4 CPU minutes, 10.1 minutes of
+wall time with the seven windows side by side). A counting clock that also
+clocks the counter's upper six bits counts as a phase of its own, because it
+costs about 140 fC more and a conversion has one in four. Before the clock
+gating the logic drew 0.93 pC a clock (3.71 uA) over eight clocks of the wake
+count with a start held (the former bench/logic_supply.spice in the sign-off
+run of 0fdea05), where the gated logic draws 0.419 pC a clock over the whole
+wake count. The estimate of the supply current at tt is 1.63 + 1.73 =
+3.36 uA at 1.0 V, 1.62 + 1.69 = 3.31 uA at 1.6 V and 1.61 + 1.67 = 3.28 uA at
+2.2 V, against the limit of 6 uA. It stays open in signoff/pending because no
+transistor run carries a whole conversion.
 
-In idle, with pd low and no conversion, the logic draws 232 nA, not leakage
+In idle, with pd low and no conversion, the logic draws 230 nA, not leakage
 alone: the always-on NAND2 passes every clock edge to its inverter and to the
 main clock gate's clock input. Most of that charge is the NAND2's crossover
 current during the 5 ns input edge of the benches' clock. The NAND2 gates by
 pd alone: a plain gate there that also followed the asynchronous start would
 cut clock pulses short when its enable changed with the clock high, and the
-latched gate that avoids this is the main clock gate inside adc_ctrl. A ramp
-clock that changes only the low counter bits costs 416 fC. By an estimate
-from the cells' input and internal capacitances, which no run measured apart,
-about 58 fC of it is the always-on path as in idle, about 150 fC clocking (the
-main gate's output, the clock inputs of the five gates below it, the two
-comparator flip-flops and the two low counter bits) and about 210 fC the
-switching counter with its next-state and enable logic.
+latched gate that avoids this is the main clock gate inside adc_ctrl.
+
+A ramp clock that changes count0 alone costs 296 fC. In one window of the
+carry to zero on the same routed logic, run once by hand with a 0 V source in
+the supply lead of every cell (outside the project's benches), 151 fC of it
+was clocking: the always-on NAND2 and inverter 37 fC, the main gate 50 fC, the
+shut start gate 12 fC, the low-bit OR gate 20 fC and the comparator pair
+32 fC. The OR gates of the shut groups drew 0.2 fC each. The counter's two low
+bits with the buffer on count0 drew 99 fC, and the next-state and enable logic
+the rest.
 
 Layout
 ------
@@ -573,7 +575,7 @@ symmetric about the centre, and the comparator's input pair is a
 cross-coupled quad with dummies. The core is clean in the kit's DRC, matches
 its schematic in LVS, and its extracted netlist is what the benches simulate.
 The control logic is placed and routed by the stock OpenROAD flow (flow/,
-scripts/flow.sh) on a die of 101.3 um by 101.3 um.
+scripts/flow.sh) on a die of 100.2 um by 100.2 um.
 
 .. figure:: ramp_core_layout.png
 

@@ -171,15 +171,36 @@ Logic charge near half of the ungated logic
    routing put delay cells on count0 and count1 (next entry); with the low
    counter bits behind a gate of their own, 0.492, 0.483 and 0.475 pC, and
    0.507, 0.498 and 0.493 pC once the clocks that also clock the upper counter
-   bits, one in four of the ramp's, are weighed as a phase of their own
-   (doc/datasheet.rst, Supply current). Cause:
-   the floor is high, not the clocking of unchanged registers. An idle clock
-   costs 58 fC, most of it the crossover current of the always-on NAND2 in the
-   5 ns edge of the benches' clock, and every clock the main gate passes
-   charges the clock inputs of the gates below it, the two comparator
-   flip-flops and the counter's next-state, enable and compare logic. Not
-   fixed: a lower figure needs a sharper clock edge at the NAND2 or less logic
-   switching on every count.
+   bits, one in four of the ramp's, are weighed as a phase of their own.
+   Cause: every gate was an sg13g2_lgcp_1, and a latched gate draws about
+   12 fC on every clock that it stops, because its latch and clock inverter
+   switch with the clock. Of a ramp clock's 360 to 440 fC, the main gate drew
+   67 fC, the four gates below it that stayed shut 48 fC, the low-bit gate
+   32 fC, the comparator pair 32 fC and the always-on NAND2 and inverter 37 fC.
+   These figures come from one window of the release and one of the carry to
+   zero on commit 08a5e6a's routed logic, run once by hand with a 0 V source
+   in the supply lead of every cell, outside the project's benches. Fix: the
+   sequence, counter and falling comparator groups are gated by an
+   sg13g2_or2_1 that holds their clock high while they keep their state. Their
+   enables come from rising-edge registers alone and settle early in the high
+   half of the main clock, where the OR gate passes no edge, so no latch is
+   needed. The main and start gates stay latched, because their enables follow
+   the asynchronous start_seen. The windows then read 0.433, 0.424 and
+   0.418 pC (doc/datasheet.rst, Supply current). The 0.3 pC aim is not
+   reached: the always-on path, the main gate, the comparator pair and the two
+   low counter bits with their next-state logic switch on every counting clock.
+
+RTL benches looping with OR clock gates
+   The first run of the logic tests with OR-gated groups hung in the reset
+   test on the RTL, in a loop at one simulation time. Cause: the harness sets
+   reset_n unknown in power-down, and the RTL's flip-flops then take their next
+   state, because an unknown reset selects the else branch. With the main clock
+   low, each new count changed an OR gate's enable, which raised the group's
+   clock and clocked the counter again, with no delay in the loop. In silicon
+   the gated rail is off there and nothing switches. Fix: the benches hold
+   every RTL register unknown from pd rising until pd falls, and release them
+   with reset_n, so the RTL does not evaluate while its rail is off. The gate
+   netlists' flip-flops go unknown as before.
 
 Delay cells on the counter's clock-rate bits
    With count[1:0] on the main clock and count[7:2] behind the upper gate, a

@@ -15,7 +15,7 @@ ramp_adc is a 7-bit single-slope ADC on IHP SG13G2 that tells a passive 24 GHz R
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 18:10 UTC, which `.ci/run` made on a clean clone of commit 6e3d798 (`signoff run` on both configurations), except the logic's charge, which comes from `make logic-supply` on commit 1deb32a, run on the same routed logic. "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
+The datasheet (doc/datasheet.rst) gives every figure with its corner and source, the error budget, the production trim procedure and the plots. The main figures are below, at the corners of the specification: tt (1.2 V, 27 C), ss_cold (ss, wcs passives, 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 70 C). They come from the sign-off run of 2026-12-21 started at 20:15 UTC, which `.ci/run` made on a clean clone of commit ba544dd (`signoff run` on both configurations), except the logic's charge, which comes from `make logic-supply` on the same commit, run on the same routed logic. "Extracted" means the drawn ramp core's extracted netlist with the divider and sampler as schematics.
 
 | Figure | Limit | tt, ss_cold, ff_hot | Source |
 |---|---|---|---|
@@ -25,20 +25,20 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 | Smallest DNL, after trim | -0.5 LSB | -0.0008, -0.0013, -0.0018 LSB | model |
 | Model against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0, 0, 0 LSB | model, extracted |
 | Conversion time at 2.2 V | 40 us | 35.7, 38.5, 32.7 us | extracted |
-| Supply current while converting, tt | 6 uA | 3.66 uA estimate at 1.0 V (open) | extracted, and routed logic in transistor windows |
-| Logic charge a clock over a conversion, tt, 1.0, 1.6, 2.2 V | | 0.507, 0.498, 0.493 pC (0.93 pC before the clock gating) | routed logic in transistor windows |
+| Supply current while converting, tt | 6 uA | 3.36 uA estimate at 1.0 V (open) | extracted, and routed logic in transistor windows |
+| Logic charge a clock over a conversion, tt, 1.0, 1.6, 2.2 V | | 0.433, 0.424, 0.418 pC (0.93 pC before the clock gating) | routed logic in transistor windows |
 | Power-down current, ff_hot | 200 nA | 44.5 nA | schematic, routed logic |
 | First conversion after pd falls, started two clocks after it | ±1 LSB | +0.09, +0.12, +0.53 LSB | extracted |
 | Input-referred noise (estimate) | 0.25 LSB rms | 0.048, 0.039, 0.053 LSB rms | schematic |
 | Full-scale error before trim (stretch) | ±5% | +0.07, +9.1, -9.0% | extracted |
 | Comparator offset sigma (stretch) | 3 mV | 1.27, 1.27, 1.25 mV | schematic |
 | Logic bench mismatches, unknown outputs | 0 | 0, 0 | Icarus, RTL and routed |
-| Routed logic setup and hold slack, router and design rule violations | 0 ns, 0 ns, 0, 0 | +21.82 ns, +0.089 ns, 0, 0 | routed |
+| Routed logic setup and hold slack, router and design rule violations | 0 ns, 0 ns, 0, 0 | +21.74 ns, +0.095 ns, 0, 0 | routed |
 | Ramp core area | | 52,334 um2 | layout |
 
-Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, because ngspice cannot carry the kit's logic cells through one. Its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 2.03 uA, composed from transistor windows of every phase of the conversion at 1.0 V, the worst of the three levels (doc/datasheet.rst, Supply current). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
+Three rows are open in signoff/pending. The supply current has no figure from a whole conversion with the logic on transistors, because ngspice cannot carry the kit's logic cells through one. Its estimate adds the analog blocks' 1.63 uA from the convert bench to the routed logic's 1.73 uA, composed from transistor windows of every phase of the conversion at 1.0 V, the worst of the three levels (doc/datasheet.rst, Supply current). The two rows of the sense channel wait for that channel, which is not built yet. The first conversion after power-down, started two clocks after pd falls and held through the 80-clock wake time, is within 1 LSB at every corner since the cascode gate line is driven by a follower (doc/failures.rst, First conversion late on the drawn core). The block benches and the startup bench were also run once at the crossing corners, outside CI (doc/crossings.rst).
 
-One tt conversion at 1.6 V takes 37.7 s of CPU with the extracted core (`signoff sim` of the convert bench alone, on an AMD EPYC host with 8 cores). `.ci/run` on a clean clone of 6e3d798, with an empty HOME, took 12 min 27 s of wall time and 59.5 CPU minutes (57 min 29 s user, 1 min 58 s system, printed by the script's closing `times`) on the same host, with the sign-off of signoff/ramp_adc.toml taking about 9 minutes of it (407 s of benches and 126 s of planted faults). The same script on a clean clone of d9bb41f, whose changes since 6e3d798 touch only the logic supply record, the plot script and documents, took 9 min 57 s and 44.2 CPU minutes (42 min 30 s user, 1 min 41 s system) on the same host half an hour later, so its CPU time spreads by about a quarter from run to run. On this host a sign-off of signoff/ramp_adc.toml on 011b1f7, whose logic benches already read a first build of this clock gating, took 18 min 37 s and 71.5 CPU minutes, so the whole script there came to about 81 CPU minutes with the build, the tests and ramp_core, where an Intel Xeon host at 2.0 GHz had measured 105 to 130. The cost fell because the conversion decks start at the settled operating point instead of 40 us of settling and wake, the logic's transistor windows run outside CI, ramp_trim takes larger steps, comparator_offset sweeps coarsely before its fine sweep, and the trim bench converts the 2.2 V level in its trimmed deck. The benches that cost most were trim (about 9 minutes summed over its runs), agreement (7), convert (7), ramp_trim (5) and startup (4), from the times of their run folders.
+One tt conversion at 1.6 V takes 35.5 s of CPU with the extracted core (its deck from `signoff sim` of the convert bench, run alone by ngspice on commit ba544dd, on an AMD EPYC host with 8 cores). `.ci/run` on a clean clone of ba544dd, with an empty HOME, took 10 min 29 s of wall time and 46.1 CPU minutes (44 min 19 s user, 1 min 46 s system, printed by the script's closing `times`) on the same host, with the sign-off of signoff/ramp_adc.toml taking 315 s of benches and 115 s of planted faults. Earlier runs of the script on this host took 12 min 27 s and 59.5 CPU minutes (6e3d798) and 9 min 57 s and 44.2 CPU minutes (d9bb41f, the same benches), so its CPU time spreads by about a quarter from run to run. A sign-off of signoff/ramp_adc.toml on 011b1f7, before the conversion decks started at the settled operating point, had taken 71.5 CPU minutes here, where an Intel Xeon host at 2.0 GHz had measured 105 to 130 for the whole script. The cost fell because the conversion decks start at the settled operating point instead of 40 us of settling and wake, the logic's transistor windows run outside CI, ramp_trim takes larger steps, comparator_offset sweeps coarsely before its fine sweep, and the trim bench converts the 2.2 V level in its trimmed deck. The benches that cost most were trim (about 9 minutes summed over its runs), agreement (7), convert (7), ramp_trim (5) and startup (4), from the times of their run folders in the run of 6e3d798.
 
 The control logic does not run as transistors in the whole-converter benches. On its transistor netlist ngspice stops with "timestep too small" within a few clocks, whatever the solver settings (doc/failures.rst). The benches therefore co-simulate the synthesised gate netlist of adc_ctrl and the always-on cells in Icarus through ngspice's d_cosim, with kit buffers on its outputs (bench/ramp_adc_cosim.spice). The co-simulation build sets every timescale to 1 ns, so the logic advances in 1 ns steps. The conversion decks other than startup start at the converter's settled operating point with pd low. The co-simulation wrapper holds the always-on cells' pd high for the first 2 ns, so that Icarus resets the logic, and the start comes at 21.03 us, after the wake time. The power-down bench, where the logic holds still, runs the routed netlist as transistors, fill cells included, with the header, clamps and always-on cells of circuit/logic_power.spice. The logic's switching current comes from transistor windows of the routed netlist in every phase of a conversion, started from the states of an Icarus run of the same sequence (`make logic-supply`, outside CI, doc/datasheet.rst, Supply current).
 
@@ -54,36 +54,36 @@ adc_ctrl is placed and routed alone by the stock OpenROAD flow (OpenROAD-flow-sc
 | reset_n | 0.1 to 2.0 ns after the falling edge of clk_logic, driven by sg13g2_dfrbp_1 | released by the always-on synchroniser half a clock before the registers' edge, so recovery and removal are timed |
 | outputs | 50 ns output delay, 20 fF | the analog switches and the host act on levels |
 
-The gated logic is clocked only where it changes. The always-on NAND2 gates the pin clock by pd alone, and an always-on inverter hands it to adc_ctrl in the pin's phase as clk_logic. Inside adc_ctrl six sg13g2_lgcp_1 clock gates follow one another:
+The gated logic is clocked only where it changes. The always-on NAND2 gates the pin clock by pd alone, and an always-on inverter hands it to adc_ctrl in the pin's phase as clk_logic. Inside adc_ctrl two latched gates (sg13g2_lgcp_1) and four OR gates (sg13g2_or2_1) follow one another:
 
-| Clock | Gate enabled while | Registers |
-|---|---|---|
-| clk_main | reset_n is high and the wake count runs, a conversion runs, or a register of the start or sequence group is about to change | cmp_rise_meta, cmp_rise_sync, and the five gates below |
-| clk_start | start_meta or start_sync is about to change | start_meta, start_sync |
-| clk_sequence | a sequence register is about to change | awake, running, ramping, dividing, sample_end, half_mode, half_step, done |
-| clk_lower | count[1:0] is about to change, on every counting clock | count[1:0] |
-| clk_upper | count[7:2] is about to change, on every fourth counting clock | count[7:2] |
-| clk_fall | a conversion runs in count mode | cmp_fall_meta (falling edge), cmp_fall_sync |
+| Clock | Gate | Enabled while | Registers |
+|---|---|---|---|
+| clk_main | latched, on clk_logic | reset_n is high and the wake count runs, a conversion runs, or a register of the start or sequence group is about to change | cmp_rise_meta, cmp_rise_sync, and the five gates below |
+| clk_start | latched, on clk_main | start_meta or start_sync is about to change | start_meta, start_sync |
+| clk_sequence | OR, on clk_main | a sequence register is about to change | awake, running, ramping, dividing, sample_end, half_mode, half_step, done |
+| clk_lower | OR, on clk_main | count[1:0] is about to change, on every counting clock | count[1:0] |
+| clk_upper | OR, on clk_main | count[7:2] is about to change, on every fourth counting clock | count[7:2] |
+| clk_fall | OR, on clk_main | a conversion runs in count mode | cmp_fall_meta (falling edge), cmp_fall_sync |
 
-So clk_main runs from a start edge until done has risen and through the wake count, and stops in reset and in idle. The enables of clk_main and clk_start follow start_seen, which is asynchronous, so their latches can resolve late. On such an edge only start_meta, the first stage of a synchroniser, has an input that differs from its state. The reset synchroniser is clocked by an always-on NAND3 that stops its clock once reset_n is high, so in idle only the NAND2, its inverter and the main gate's clock input switch.
+So clk_main runs from a start edge until done has risen and through the wake count, and stops in reset and in idle. The enables of clk_main and clk_start follow start_seen, which is asynchronous, so their latches can resolve late. On such an edge only start_meta, the first stage of a synchroniser, has an input that differs from its state. An OR gate holds its group's clock high while the group keeps its state. Its enable comes from rising-edge registers alone, so it changes at least one clock-to-output delay after clk_main has risen at the gate and settles long before clk_main falls. The timing reports check it as a clock gating setup against the falling edge. A shut OR gate draws 0.2 fC a clock, where a shut latched gate draws 12 fC (doc/datasheet.rst, Supply current). The reset synchroniser is clocked by an always-on NAND3 that stops its clock once reset_n is high, so in idle only the NAND2, its inverter and the main gate's clock input switch.
 
 The two counter groups are both gated, so their clocks arrive through the same delay and no hold delay cell sits on the bits that change on every clock. The clock nets are left to the router (flow/cts.tcl), because each gate drives eight clock pins or fewer and a buffered tree under a gate would toggle on every clock it passes. The kit's fanout limit of 8 holds on every clock net, and the flow bench counts every pin over the kit's slew, capacitance or fanout limits at both corners (row flow_design_rules). Routing tracks follow the cell grid (0.48 um by 0.42 um on Metal1 to Metal5) with a global routing layer adjustment of 0.3. Empty sites get fill cells only, because the rail is decoupled by the MIM capacitor in logic_power. The kit has no tap cells.
 
-The results below come from `make flow` in the CI run on 6e3d798.
+The results below come from `make flow` in the CI run on ba544dd.
 
 | Result | Value |
 |---|---|
-| Worst setup slack, slow and fast | +21.823 ns, +22.508 ns |
-| Worst hold slack, slow and fast | +0.347 ns, +0.089 ns |
+| Worst setup slack, slow and fast | +21.739 ns, +22.473 ns |
+| Worst hold slack, slow and fast | +0.311 ns, +0.095 ns |
 | Pins over the slew, capacitance or fanout limits | 0 |
 | Router violations | 0 |
-| Die, design area | 101.3 um by 101.3 um, 3,032 um2 of cells, 72% utilisation (65% set at the floorplan) |
-| Cells | 207 and 189 fill cells. Of the 207, 23 flip-flops, 6 clock gates, 15 port buffers, 11 buffers that the flow placed for fanout and wire length, 8 hold delay cells and no clock buffer |
+| Die, design area | 100.2 um by 100.2 um, 2,981 um2 of cells, 76% utilisation (65% set at the floorplan) |
+| Cells | 213 and 179 fill cells. Of the 213, 23 flip-flops, 6 clock gates (2 latched, 4 OR), 15 port buffers, 13 buffers that the flow placed for fanout and wire length, 7 hold delay cells and no clock buffer |
 | Run time of the flow's steps | 58 s (step table of build/flow/flow.log) |
 
 ## Logic verification
 
-Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.sv and the output clamps, on the RTL and on a gate netlist. The sequence bench (tests/cases/adc_ctrl_tb.sv) drives a behavioural comparator edge at a chosen number of clocks after ramp release and compares divider_en, sample, hold_clear, ramp_reset and done with a reference model of the sequence (tests/cases/adc_ctrl_model.sv) half a clock apart, 20 ns after every clock edge and 1 ns after every start edge. The code is compared while done is high. Each conversion is also checked against floor of the crossing in clocks less 14 (in count mode, twice the crossing less 28, modulo 128), and against the 156-clock limit. The reset test (tests/cases/adc_ctrl_reset_tb.sv) counts every output bit that is x or z after pd falls, through the reset hold and while powered, with the gated flip-flops and clock gates made unknown in every power-down.
+Two Icarus benches run adc_ctrl with the always-on cells of rtl/logic_always_on.sv and the output clamps, on the RTL and on a gate netlist. The sequence bench (tests/cases/adc_ctrl_tb.sv) drives a behavioural comparator edge at a chosen number of clocks after ramp release and compares divider_en, sample, hold_clear, ramp_reset and done with a reference model of the sequence (tests/cases/adc_ctrl_model.sv) half a clock apart, 20 ns after every clock edge and 1 ns after every start edge. The code is compared while done is high. Each conversion is also checked against floor of the crossing in clocks less 14 (in count mode, twice the crossing less 28, modulo 128), and against the 156-clock limit. The reset test (tests/cases/adc_ctrl_reset_tb.sv) counts every output bit that is x or z after pd falls, through the reset hold and while powered, with the gated flip-flops and latched clock gates made unknown in every power-down. The RTL's registers are held unknown until pd falls, because an unknown reset would let them take their next state, which no unpowered register does.
 
 | Case | Bench |
 |---|---|
@@ -125,7 +125,7 @@ The logic benches alone, printing the figures that sign-off reads:
 
     make logic-bench
 
-`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone. `make logic-supply` runs the control logic on transistors in windows of every phase of a conversion and prints its charge a clock and current (bench/logic_supply.toml, about 63 CPU minutes, 13 minutes on 8 cores), outside CI.
+`make flow` routes the control logic into build/flow/ and prints its slack and router violations (about 2.5 minutes on two cores). `make plots` runs a conversion and the model bench at tt and the startup bench at ff_hot, and draws doc/ramp_conversion.png, doc/wake.png, doc/transfer.png and doc/linearity.png (about 10 CPU minutes). `make layout` draws the ramp core into build/layout/ramp_core.gds, extracts it and writes the netlist with its parallel units merged, which the benches simulate. `make crossings` runs the block benches and the startup bench once at the crossing corners (doc/crossings.rst), and `make crossings CROSSINGS=startup` the named benches alone. `make logic-supply` runs the control logic on transistors in windows of every phase of a conversion and prints its charge a clock and current (bench/logic_supply.toml, about 55 CPU minutes, 10 minutes on 8 cores), outside CI.
 
 ## Sign-off
 
