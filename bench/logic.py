@@ -36,6 +36,12 @@ class Result:
     unknown_outputs: int
 
 
+@dataclass
+class PowerLoss:
+    on_loss: list      # statements as pd rises
+    on_return: list    # statements as pd falls
+
+
 def rtl_power_loss(source):
     # every register assigned in the rtl is held unknown until pd falls, because the
     # rtl's flip-flops take their next state on an unknown reset
@@ -43,8 +49,9 @@ def rtl_power_loss(source):
     names = sorted(set(re.findall(pattern, Path(source).read_text(), flags=re.M)))
     if not names:
         raise BenchError(f"no registers found in {source}")
-    lines = [f"force dut.{name} = 'x;" for name in names]
-    return lines + cell_power_loss(source, "sg13g2_lgcp_1")
+    forces = [f"force dut.{name} = 'x;" for name in names]
+    releases = [f"release dut.{name};" for name in names]
+    return PowerLoss(forces + cell_power_loss(source, "sg13g2_lgcp_1"), releases)
 
 
 def cell_power_loss(source, pattern):
@@ -61,7 +68,7 @@ def netlist_power_loss(source):
     flops = cell_power_loss(source, r"sg13g2_df\w+")
     if not flops:
         raise BenchError(f"no flip-flops found in {source}")
-    return flops + cell_power_loss(source, "sg13g2_lgcp_1")
+    return PowerLoss(flops + cell_power_loss(source, "sg13g2_lgcp_1"), [])
 
 
 def read_log(path):
@@ -101,10 +108,8 @@ def run_bench(bench, logic, power_loss, workdir):
             raise BenchError(f"{tool} is not installed")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "power_loss.svh").write_text("\n".join(power_loss) + "\n")
-    forced = [re.match(r"force (.+?) = ", line) for line in power_loss]
-    returns = [f"release {match.group(1)};" for match in forced if match]
-    (workdir / "power_return.svh").write_text("\n".join(returns) + "\n")
+    (workdir / "power_loss.svh").write_text("\n".join(power_loss.on_loss) + "\n")
+    (workdir / "power_return.svh").write_text("\n".join(power_loss.on_return) + "\n")
 
     sources = [CASES / name for name in BENCHES[bench] + SHARED]
     sources += [Path(logic), ROOT / "rtl/logic_always_on.sv",

@@ -51,6 +51,23 @@ def test_power_loss_needs_registers(tmp_path):
         logic.netlist_power_loss(empty)
 
 
+def test_rtl_registers_held_through_power_down(tmp_path):
+    source = tmp_path / "two.sv"
+    source.write_text("always_ff @(posedge clk) if (!reset_n) count[1:0] <= 2'd0;\n"
+                      "  else awake <= 1'b1;\n"
+                      "sg13g2_lgcp_1 main_gate (.GCLK(g), .CLK(c), .GATE(e));\n")
+    power_loss = logic.rtl_power_loss(source)
+    assert power_loss.on_loss == [
+        "force dut.awake = 'x;", "force dut.count = 'x;",
+        "dut.main_gate.notifier = (dut.main_gate.notifier === 1'b1) ? 1'b0 : 1'b1;"]
+    assert power_loss.on_return == ["release dut.awake;", "release dut.count;"]
+
+
+def test_netlist_power_loss_releases_nothing():
+    power_loss = logic.netlist_power_loss(NETLIST)
+    assert power_loss.on_loss and power_loss.on_return == []
+
+
 def test_wake_time_agrees_with_model():
     assert wake_time(logic.RTL) == wake_time(MODEL)
 
