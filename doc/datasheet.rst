@@ -82,7 +82,9 @@ Ports
      - analog blocks, control logic, ground
    * - iref
      - in
-     - 10 nA, sunk by the tag
+     - 10 nA, sunk by the tag, with 1 pF from iref to vss. With 100 fF or
+       less at the pin the reference loop does not settle after pd falls and
+       the codes are wrong.
      - reference current, drawn from a PMOS mirror
    * - clk
      - in
@@ -90,11 +92,13 @@ Ports
      - conversion clock
    * - start
      - in
-     - one clock or longer, from two clocks after pd falls
+     - one clock or longer, from three clocks after pd falls
      - rising edge starts a conversion, opens the sample phase and clears
        done. A start within the wake time (80 clocks from the reset
-       release, which comes two clocks after pd falls) is held, and its
-       conversion begins when the wake time ends
+       release, which comes at the second falling clock edge after pd
+       falls) is held, and its conversion begins when the wake time ends.
+       A held start's done comes up to 80 clocks later than that of a start
+       after the wake time.
    * - count_mode
      - in
      - tied low in the tag
@@ -150,8 +154,12 @@ Operating conditions
      -
      - 10 nA
      -
+   * - Capacitance from iref to vss
+     -
+     - 1 pF
+     -
    * - First start after pd falls
-     - 2 clocks
+     - 3 clocks
      -
      -
    * - Wake time, from the reset release
@@ -161,7 +169,8 @@ Operating conditions
 
 pd must be high while the supply comes up, because the gated flip-flops are
 reset only through the synchroniser after pd falls. The synchroniser releases
-the logic two clocks after pd falls, and the logic then counts the wake time.
+the logic at the second falling clock edge after pd falls, and the logic then
+counts the wake time.
 A start that comes within it is held, and its conversion begins when the count
 ends, about 20.3 us after pd falls, so that no conversion runs while the
 mirror recovers from the wake surge. The first conversion is then within
@@ -286,7 +295,7 @@ error model with its curves simulated at the corner on the same netlists.
      - 0, 0, 0 LSB
      - model, extracted
      - at the model's trim
-   * - Conversion time, start to done, at 2.2 V
+   * - Conversion time at 2.2 V, from a start after the wake time to done
      - 40 us
      - 35.7, 38.5, 32.7 us
      - extracted
@@ -350,7 +359,7 @@ error model with its curves simulated at the corner on the same netlists.
      - 45 deg
      - 85.2, 84.0, 86.4 deg
      - schematic
-     -
+     - with 1 pF at iref
    * - Held sample against 2/15 of VRECT
      - ±1 LSB
      - -0.62 to -0.53, -0.51 to -0.47, -0.80 to -0.72 LSB

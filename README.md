@@ -24,7 +24,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 | INL over VRECT 1.0 to 2.2 V, after trim | 0.75 LSB | 0.008, 0.017, 0.007 LSB | model |
 | Smallest DNL, after trim | -0.5 LSB | -0.0008, -0.0013, -0.0018 LSB | model |
 | Model against transistor code at 1.1 and 2.1 V | 1.5 LSB | 0, 0, 0 LSB | model, extracted |
-| Conversion time at 2.2 V | 40 us | 35.7, 38.5, 32.7 us | extracted |
+| Conversion time at 2.2 V, from a start after the wake time to done | 40 us | 35.7, 38.5, 32.7 us | extracted |
 | Supply current while converting, tt | 6 uA | 3.36 uA estimate at 1.0 V (open) | extracted, and routed logic in transistor windows |
 | Logic charge a clock over a conversion, tt, 1.0, 1.6, 2.2 V | | 0.433, 0.424, 0.418 pC (0.93 pC before the clock gating) | routed logic in transistor windows |
 | Power-down current, ff_hot | 200 nA | 44.5 nA | schematic, routed logic |
@@ -137,18 +137,18 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 |---|---|---|---|
 | vrect | in | 1.0 to 2.2 V | harvester rail, measured, and the divider's supply |
 | vdd, vdd_logic, vss | supply | 1.08 to 1.32 V | analog blocks, control logic, ground |
-| iref | in | 10 nA, sunk by the tag | reference current, drawn from a PMOS mirror |
+| iref | in | 10 nA, sunk by the tag, with 1 pF from iref to vss. With 100 fF or less at the pin the reference loop does not settle after pd falls and the codes are wrong. | reference current, drawn from a PMOS mirror |
 | clk | in | 4 MHz, VDD levels | conversion clock |
-| start | in | one clock or more, from two clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once. A start within the wake time (80 clocks from the reset release, which comes two clocks after pd falls) is held, and its conversion begins when the wake time ends |
+| start | in | one clock or longer, from three clocks after pd falls | starts a conversion on its rising edge, opens the sample phase and clears done at once. A start within the wake time (80 clocks from the reset release, which comes at the second falling clock edge after pd falls) is held, and its conversion begins when the wake time ends |
 | count_mode | in | tied low in the tag | production count mode: code[6:0] carries the count in half LSBs, modulo 128 |
 | pd | in | high = power-down | switches the logic's rail off, clamps its outputs to their idle levels, gates the clock and opens every bias path |
 | trim[4:0] | in | 16 = nominal | ramp current (84 + trim)% of iref |
 | code[6:0] | out | VDD levels | result, valid while done is high. It reads 0 while the counter runs and shows the result from the counter's stop, one clock before done rises |
 | done | out | VDD levels | rises one clock after the counter stops, falls at the next start |
 
-The wake time is 80 clocks (20 us at 4 MHz) from the release of the logic's reset, two clocks after pd falls, so a conversion begins no sooner than about 20.3 us after pd falls. A start that comes within the wake time is held, and its sample phase opens when the wake time ends, from which the conversion time counts. Otherwise the sample phase starts at the start edge. It lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
+The wake time is 80 clocks (20 us at 4 MHz) from the release of the logic's reset, which comes at the second falling clock edge after pd falls, so a conversion begins no sooner than about 20.3 us after pd falls. A start that comes within the wake time is held, and its sample phase opens when the wake time ends, from which the conversion time counts. Otherwise the sample phase starts at the start edge. It lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
 
-In power-down the gated rail is off and only eight kit cells stay on vdd_logic: the clock gate NAND2 and the inverter that hands its clock to the gated logic, the pd inverter, a two-flop reset synchroniser with the NAND3 that clocks it until it releases, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset for two clocks after pd falls.
+In power-down the gated rail is off and only eight kit cells stay on vdd_logic: the clock gate NAND2 and the inverter that hands its clock to the gated logic, the pd inverter, a two-flop reset synchroniser with the NAND3 that clocks it until it releases, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset until the second falling clock edge after pd falls.
 
 ## Files
 
