@@ -148,7 +148,7 @@ The project needs `signoff`, a sign-off tool, with ngspice, Yosys, Icarus Verilo
 
 The wake time is 80 clocks (20 us at 4 MHz) from the release of the logic's reset, which comes at the second falling clock edge after pd falls, so a conversion begins no sooner than about 20.3 us after pd falls. A start that comes within the wake time is held, and its sample phase opens when the wake time ends, from which the conversion time counts. Otherwise the sample phase starts at the start edge. It lasts 10 to 11 clocks, the start synchroniser included. One ramp reset clock follows, then at most 143 ramp clocks and one clock for done, so the longest conversion takes 156 clocks, 39 us at 4 MHz. The code is floor(VRECT/17.5 mV) - 14 by design, and reads 0 below zero and 127 at overflow. The production trim script (`python3 -m model.calibration --low 0.4 COUNT --high 2.05 COUNT`) takes two count-mode conversions at 0.4 V and 2.05 V at trim 16, 1.2 V and 27 C, and prints the trim code and the offset code in eighths of an LSB, which the host stores and subtracts from every result, or exits non-zero with a message.
 
-In power-down the gated rail is off and only eight kit cells stay on vdd_logic: the clock gate NAND2 and the inverter that hands its clock to the gated logic, the pd inverter, a two-flop reset synchroniser with the NAND3 that clocks it until it releases, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv). The gated logic is held in reset until the second falling clock edge after pd falls.
+In power-down the gated rail is off and only eight kit cells stay on vdd_logic: the clock gate NAND2 and the inverter that hands its clock to the gated logic, the pd inverter, a two-flop reset synchroniser with the NAND3 that clocks it until it releases, and two inverters that turn the active-low hold_release and ramp_run of the gated logic into hold_clear and ramp_reset (circuit/logic_power.spice, mirrored for Icarus in rtl/logic_always_on.sv).
 
 ## Files
 
